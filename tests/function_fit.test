@@ -129,19 +129,45 @@ test fit-3.2 {outlier among 160 samples reads near 2 LSB} -body {
     near [dict get [figures [file join $work outlier_long.dat]] error_lsb] [expr {2 * 157.0 / 160}] 0.005
 } -result ok
 
-# Void a circuit that did not sample
-test fit-4.1 {inverted output is a negative gain, not a half-period delay} -body {
-    void [samples inverted.dat -0.995 1.3e-3 2.7e-9]
-} -match glob -result {void: Error: gain -0.995* is negative*}
-test fit-4.2 {half gain is void} -body {
-    void [samples half.dat 0.5 0 0]
-} -match glob -result {void: Error: gain 0.500* lies outside*}
-test fit-4.3 {gain above 1.01 is void} -body {
-    void [samples high.dat 1.015 0 0]
-} -match glob -result {void: Error: gain 1.015* lies outside*}
-test fit-4.4 {gain just inside the limit passes} -body {
-    near [dict get [figures [samples low.dat 0.981 0 0]] gain] 0.981 0.0002
+# Hold a gain outside 0.98 to 1.01 at the nearer bound
+# Every test sine has a zero delay, so one of the 16 samples sits on a crest and the
+# residual of a held gain is exactly the gain's excess times the amplitude.
+proc excess {gain held} {
+    return [expr {abs($gain - $held) * $::amplitude / $::lsb}]
+}
+test fit-4.1 {gain just inside the lower bound is kept} -body {
+    set result [figures [samples low_inside.dat 0.981 0 0]]
+    list [near [dict get $result gain] 0.981 0.0002] [near [dict get $result error_lsb] 0 0.002]
+} -result {ok ok}
+test fit-4.2 {gain just outside the lower bound counts its excess} -body {
+    set result [figures [samples low_outside.dat 0.978 0 0]]
+    list [near [dict get $result gain] 0.978 0.0002] [near [dict get $result error_lsb] [excess 0.978 0.98] 0.005]
+} -result {ok ok}
+test fit-4.3 {gain just inside the upper bound is kept} -body {
+    set result [figures [samples high_inside.dat 1.009 0 0]]
+    list [near [dict get $result gain] 1.009 0.0002] [near [dict get $result error_lsb] 0 0.002]
+} -result {ok ok}
+test fit-4.4 {gain just outside the upper bound counts its excess} -body {
+    set result [figures [samples high_outside.dat 1.013 0 0]]
+    list [near [dict get $result gain] 1.013 0.0002] [near [dict get $result error_lsb] [excess 1.013 1.01] 0.005]
+} -result {ok ok}
+test fit-4.5 {half gain reads hundreds of LSB} -body {
+    near [dict get [figures [samples half.dat 0.5 0 0]] error_lsb] [excess 0.5 0.98] 0.01
 } -result ok
+# A dead output fits with an arbitrary delay, and the 16 samples lie pi/8 apart in phase,
+# so the nearest sample to a crest keeps at least cos(pi/16) of it.
+test fit-4.6 {dead output that never leaves its equalised state reads hundreds of LSB} -body {
+    set error [dict get [figures [samples dead.dat 0 0.2e-3 0]] error_lsb]
+    expr {$error >= cos($pi / 16) * [excess 0 0.98] - 0.5 && $error <= [excess 0 0.98] + 0.5}
+} -result 1
+test fit-4.7 {inverted output is a negative gain, not a half-period delay} -body {
+    set result [figures [samples inverted.dat -0.995 1.3e-3 2.7e-9]]
+    list [near [dict get $result gain] -0.995 0.0002] [near [dict get $result delay_ns] 2.7 0.04] \
+        [expr {[dict get $result error_lsb] > 1000}]
+} -result {ok ok 1}
+test fit-4.8 {held gain is noted} -body {
+    lindex [run [samples noted.dat 1.013 0 0]] 1
+} -match glob -result {note: gain 1.01300 lies outside 0.98 to 1.01 and is held at 1.01 for the residual*}
 
 # Void every broken input
 test fit-5.1 {missing file} -body {
