@@ -1,26 +1,38 @@
 * Hold-phase network around the core, shared by the loop and noise benches
-* The floating nodes get DC paths through 1 GH inductors, which are open at every frequency
-* that is read. A 1 Tohm path is not enough here: the input pair's gate leakage would move the
-* inputs by 0.4 V.
+* The floating nodes get DC paths through inductors of 1e15 H, which are open at every
+* frequency that is read. A 1 Tohm path is not enough here: the input pair's gate leakage would
+* move the inputs by 0.4 V. With 1e15 H the paths ring with 50 fF near 0.02 Hz, well over two
+* decades below the 10 Hz start of the sweeps, where 1e9 H rang near 13 Hz.
 .include ../spice/sh_core.spice
 .include ../spice/sh_scref.spice
 .param edge=0 incm=0.6 flip_ohms=250 vinj=0 iinj=0
 .param cunit={25.8*25.8*cap_carea + 4*25.8*40e-18}
+.param reference_volts=0.4 dc_henry=1e15
+
+* Tie every node to ground through 1 Tohm
+* With the reference's clocks held still, several start-up nodes sit between two off
+* transistors. At ss_cold their leakage is too small for the Jacobian, and Newton, gmin and
+* source stepping all failed without this path. It carries under 1 pA.
+.option rshunt=1e12
 
 * supplies and references
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vref vrefsrc 0 0.4
+vref vrefsrc 0 {reference_volts}
 rref vrefsrc vref 1k
 vocm vocm 0 {vdd/2}
 
-* reference with its clocks held still, Cref as its average 1/(f Cref)
+* reference with its clocks held still, Cref as its average 1/(f Cref), start-up handed over
 xref vdd 0 en 0 vdd vref iref sh_scref
 rcref xref.x 0 {1/(fs*2*cunit)}
-lsense xref.x xref.held 1e9
-ltimer xref.timer vdd 1e9
-.nodeset v(xref.x)=0.4 v(xref.held)=0.4 v(xref.sense)=0.4 v(xref.gate)={vdd-0.45} v(xref.bias)=0.3 v(xref.load)={vdd-0.45} v(iref)=0.3
-.nodeset v(xref.flag)={vdd} v(xref.kick_run)=0 v(xref.kick_done)={vdd} v(xref.run_n)={vdd} v(xref.run)=0 v(xref.timer)={vdd}
+lsense xref.x xref.held {dc_henry}
+ltimer xref.timer vdd {dc_henry}
+
+* Start Newton from the live reference
+* Only its ports and main nodes are named, at values that follow from its function (x at vref,
+* the source and the tails conducting, start-up over), so a resized reference keeps them.
+.nodeset v(xref.x)={reference_volts} v(xref.held)={reference_volts} v(xref.gate)={vdd/2} v(xref.bias)={vdd/4} v(iref)={vdd/4}
+.nodeset v(xref.flag)={vdd} v(xref.run)=0 v(xref.run_n)={vdd} v(xref.timer)={vdd}
 .nodeset v(inp)={vdd*0.75-incm} v(inn)={vdd*0.75-incm} v(ap)={vdd/2+edge} v(an)={vdd/2-edge}
 
 * core in hold
@@ -47,7 +59,7 @@ vshiftp shiftp 0 {incm+edge-vdd/4}
 vshiftn shiftn 0 {incm-edge-vdd/4}
 binn dcinn 0 v=v(bp)-v(shiftp)
 binp dcinp 0 v=v(bn)-v(shiftn)
-linn inn dcinn 1e9
-linp inp dcinp 1e9
+linn inn dcinn {dc_henry}
+linp inp dcinp {dc_henry}
 bcm dccm 0 v=v(xcore.vbn)+(v(ap)+v(an))/2-v(vocm)
-lcm xcore.vcmfb dccm 1e9
+lcm xcore.vcmfb dccm {dc_henry}

@@ -5,8 +5,8 @@
 * common-mode loop, on a copy of the core built from its blocks and cut at vcmfb
 xrefc vdd 0 en 0 vdd vref irefc sh_scref
 rcrefc xrefc.x 0 {1/(fs*2*cunit)}
-lsensec xrefc.x xrefc.held 1e9
-ltimerc xrefc.timer vdd 1e9
+lsensec xrefc.x xrefc.held {dc_henry}
+ltimerc xrefc.timer vdd {dc_henry}
 xbiasc vdd 0 en irefc cvbp cvbpc cvbnc cvbn cvbb cvfold sh_bias
 xotac vdd 0 cinp cinn cap can cvbp cvbpc cvbnc cvbn cvbb cvfold cota sh_ota
 xcmfbc vdd 0 cap can vocm cvbn csense 0 vdd vdd 0 sh_cmfb
@@ -35,23 +35,46 @@ xcloadn can 0 cap_cmim w=25.8u l=25.8u
 vcshift cshift 0 {incm-vdd/4}
 bcinn cdcinn 0 v=v(cap)-v(cshift)
 bcinp cdcinp 0 v=v(can)-v(cshift)
-lcinn cinn cdcinn 1e9
-lcinp cinp cdcinp 1e9
+lcinn cinn cdcinn {dc_henry}
+lcinp cinp cdcinp {dc_henry}
 bccm cdccm 0 v=v(cvbn)+(v(cap)+v(can))/2-v(vocm)
-lccm csense cdccm 1e9
-.nodeset v(xrefc.x)=0.4 v(xrefc.held)=0.4 v(xrefc.sense)=0.4 v(xrefc.gate)={vdd-0.45} v(xrefc.bias)=0.3 v(xrefc.load)={vdd-0.45} v(irefc)=0.3
-.nodeset v(xrefc.flag)={vdd} v(xrefc.kick_run)=0 v(xrefc.kick_done)={vdd} v(xrefc.run_n)={vdd} v(xrefc.run)=0 v(xrefc.timer)={vdd}
+lccm csense cdccm {dc_henry}
+.nodeset v(xrefc.x)={reference_volts} v(xrefc.held)={reference_volts} v(xrefc.gate)={vdd/2} v(xrefc.bias)={vdd/4} v(irefc)={vdd/4}
+.nodeset v(xrefc.flag)={vdd} v(xrefc.run)=0 v(xrefc.run_n)={vdd} v(xrefc.timer)={vdd}
 .nodeset v(cinp)={vdd*0.75-incm} v(cinn)={vdd*0.75-incm} v(cap)={vdd/2} v(can)={vdd/2}
 
 .csparam supply_half={vdd/2}
+.csparam reference_level={reference_volts}
 
 .control
+* Turn off the transient operating point
+* ngspice otherwise falls back to a transient when Newton, gmin and source stepping fail, and
+* in it the DC-path inductors start with no current. A failed operating point is then an error.
+optran 1 1 1 0 1u 0
+
 * check the operating point
 op
 let common = (v(ap) + v(an))/2 - supply_half
 let common_copy = (v(cap) + v(can))/2 - supply_half
-if abs(common) > 0.01 | abs(common_copy) > 0.01
-  echo "Error: the output common mode is more than 10 mV from vocm, the run is void"
+let cm_offset_mv = 1000*common
+let cm_offset_copy_mv = 1000*common_copy
+echo "cm_offset_mv = $&cm_offset_mv"
+echo "cm_offset_copy_mv = $&cm_offset_copy_mv"
+* An inductor is a short only in a true DC solution.
+let path_volts = abs(v(xref.timer) - v(vdd)) + abs(v(xref.x) - v(xref.held))
+let path_volts = path_volts + abs(v(xrefc.timer) - v(vdd)) + abs(v(xrefc.x) - v(xrefc.held))
+if path_volts > 1e-3
+  echo "Error: a DC-path inductor carries voltage, so the operating point is not a DC solution, the run is void"
+  quit
+end
+if abs(v(xref.x) - reference_level) > 0.1 | abs(v(xrefc.x) - reference_level) > 0.1
+  echo "Error: a reference is not in regulation, the run is void"
+  quit
+end
+* The CMFB's equilibrium carries the sinks' mismatch, about 14 mV in five samples, so the bound
+* is the one of the swing extreme below. A dead reference puts the outputs 0.5 V away.
+if abs(common) > 0.05 | abs(common_copy) > 0.05
+  echo "Error: the output common mode is more than 50 mV from vocm, the run is void"
   quit
 end
 
@@ -81,6 +104,20 @@ let loop_lag = -180/pi*cph(loop)
 let loop_cm_mag = db(loop_cm)
 let loop_cm_lag = -180/pi*cph(loop_cm)
 
+* Count the falling 0 dB crossings of each loop gain
+* A second one means a notch or a resonance, and no margin can be read.
+let points = length(loop_mag)
+let above = loop_mag gt 0
+let above_cm = loop_cm_mag gt 0
+let falls = (points - 1)*mean(above[0,points-2]*(1 - above[1,points-1]))
+let falls_cm = (points - 1)*mean(above_cm[0,points-2]*(1 - above_cm[1,points-1]))
+echo "loop_falls = $&falls"
+echo "loop_cm_falls = $&falls_cm"
+if falls <> 1 | falls_cm <> 1
+  echo "Error: a loop gain does not cross 0 dB falling exactly once in the sweep, the run is void"
+  quit
+end
+
 * read gain, crossover and margins
 meas ac gain_db find gain_mag at=100
 meas ac loop_db find loop_mag at=100
@@ -90,10 +127,12 @@ meas ac ugb_cm when loop_cm_mag=0 fall=1
 meas ac lag_cm find loop_cm_lag when loop_cm_mag=0 fall=1
 meas ac cm_db find loop_cm_mag at=100
 let ugb_mhz = ugb/1e6
+let ugb_cm_mhz = ugb_cm/1e6
 * Fold each lag into one turn, since cph starts on an arbitrary one.
 let pm_deg = 180 - (lag - 360*floor(lag/360))
 let cmfb_pm_deg = 180 - (lag_cm - 360*floor(lag_cm/360))
 echo "ugb_mhz = $&ugb_mhz"
+echo "ugb_cm_mhz = $&ugb_cm_mhz"
 echo "pm_deg = $&pm_deg"
 echo "cmfb_pm_deg = $&cmfb_pm_deg"
 
@@ -108,6 +147,11 @@ op
 let edge_cm_mv = 1000*((v(ap) + v(an))/2 - supply_half)
 echo "edge_cm_mv = $&edge_cm_mv"
 let edge_swing = v(ap) - v(an)
+let path_volts = abs(v(xref.timer) - v(vdd)) + abs(v(xref.x) - v(xref.held))
+if path_volts > 1e-3 | abs(v(xref.x) - reference_level) > 0.1
+  echo "Error: the operating point at the swing extreme is not a DC solution with the reference in regulation, the run is void"
+  quit
+end
 if abs(edge_cm_mv) > 50 | abs(edge_swing - 0.4) > 0.02
   echo "Error: the operating point at the swing extreme is not the hold state, the run is void"
   quit

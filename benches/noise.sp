@@ -15,12 +15,33 @@ xsout souts 0 cparasitic c=10f
 rsout souts vocm 1meg
 * Give the boost capacitors their charge, which the operating point cannot know.
 vboost boost 0 {incm+vdd}
-ltopp xsamp.xsip.top boost 1e9
-ltopn xsamp.xsin.top boost 1e9
-ltopfp xsamp.xsfp.top vdd 1e9
-ltopfn xsamp.xsfn.top vdd 1e9
+ltopp xsamp.xsip.top boost {dc_henry}
+ltopn xsamp.xsin.top boost {dc_henry}
+ltopfp xsamp.xsfp.top vdd {dc_henry}
+ltopfn xsamp.xsfn.top vdd {dc_henry}
+
+.csparam supply_half={vdd/2}
+.csparam reference_level={reference_volts}
 
 .control
+* Turn off the transient operating point
+* A failed operating point is then an error, not a transient with the DC-path inductors open.
+optran 1 1 1 0 1u 0
+
+* check the operating point
+op
+let common = (v(ap) + v(an))/2 - supply_half
+let path_volts = abs(v(xref.timer) - v(vdd)) + abs(v(xref.x) - v(xref.held))
+let path_volts = path_volts + abs(v(xsamp.xsip.top) - v(boost)) + abs(v(xsamp.xsfp.top) - v(vdd))
+if path_volts > 1e-3
+  echo "Error: a DC-path inductor carries voltage, so the operating point is not a DC solution, the run is void"
+  quit
+end
+if abs(v(xref.x) - reference_level) > 0.1 | abs(common) > 0.05
+  echo "Error: the reference is not in regulation or the output common mode is more than 50 mV from vocm, the run is void"
+  quit
+end
+
 * sampled noise: the voltage across one capacitor as phi1e opens, both sides alike
 noise v(xsamp.bottomp, sinnn) vsp dec 20 1k 10g
 let sample_uv = 1e6*sqrt(2)*onoise_total
@@ -37,7 +58,7 @@ echo "noise_uv = $&noise_uv"
 echo "note: noise_uv is an estimate, the two .noise integrals added as powers"
 
 * gm ratios of the hold-noise expression
-op
+* The devices still hold the operating point of the noise analyses.
 let gm1 = @n.xcore.xota.xmip.nsg13_lv_pmos[gm]
 let gm2 = @n.xcore.xota.xmpp.nsg13_lv_pmos[gm]
 let gm3 = @n.xcore.xota.xmsp.nsg13_lv_nmos[gm] + @n.xcore.xota.xmcmp.nsg13_lv_nmos[gm]
