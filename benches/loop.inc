@@ -71,10 +71,8 @@ if abs(v(xref.x) - reference_level) > 0.1 | abs(v(xrefc.x) - reference_level) > 
   echo "Error: a reference is not in regulation, the run is void"
   quit
 end
-* The CMFB's equilibrium carries the sinks' mismatch, up to 14 mV in five samples, so the bound
-* is 50 mV as at the swing extreme. A dead reference puts the outputs 0.5 V away.
-if abs(common) > 0.05 | abs(common_copy) > 0.05
-  echo "Error: the output common mode is more than 50 mV from vocm, the run is void"
+if abs(common) > 0.01 | abs(common_copy) > 0.01
+  echo "Error: the output common mode is more than 10 mV from vocm, the run is void"
   quit
 end
 

@@ -37,8 +37,8 @@ if path_volts > 1e-3
   echo "Error: a DC-path inductor carries voltage, so the operating point is not a DC solution, the run is void"
   quit
 end
-if abs(v(xref.x) - reference_level) > 0.1 | abs(common) > 0.05
-  echo "Error: the reference is not in regulation or the output common mode is more than 50 mV from vocm, the run is void"
+if abs(v(xref.x) - reference_level) > 0.1 | abs(common) > 0.01
+  echo "Error: the reference is not in regulation or the output common mode is more than 10 mV from vocm, the run is void"
   quit
 end
 
