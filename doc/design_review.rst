@@ -75,20 +75,21 @@ that covers each finding in this project.
        output that never leaves its equalised state fits with gain 0 and no
        residual.
      - Blocks the meaning of the function, settling and model rows
-     - A function run with a fitted gain outside 0.98 to 1.01, and a
-       settling run whose held step is more than 2% from the input step,
-       prints an error line and no figure.
-     - The planted fault phi2_stuck_low must fail function_tt, and the tests
-       of the fit's gain check.
+     - A fitted gain outside 0.98 to 1.01 is held at the nearer bound and
+       the difference counts in the residual (see R3.6). A settling run
+       whose held step is more than 2% from the input step prints an error
+       line and no figure.
+     - The planted fault phi2_stuck_low fails function_tt, and the tests
+       of the fit's gain bounds.
    * - DR8
      - In hold the OTA inputs and vcmfb have no DC path, so the operating
        point of the small-signal benches comes from leakage.
      - Blocks the loop and noise rows
      - The loop and noise benches give those nodes DC paths to their
        hold-phase values, and are void when the output common mode is more
-       than 10 mV from vocm. The paths are 1 GH inductors, not 1 Tohm
-       resistors, because the input pair's gate leakage moves a node held
-       through 1 Tohm by 0.4 V.
+       than 10 mV from vocm. The paths are inductors of 1e15 H (see R3.1),
+       not 1 Tohm resistors, because the input pair's gate leakage moves a
+       node held through 1 Tohm by 0.4 V.
      - loop_200k, loop_2m and noise.
    * - DR9
      - The small-signal benches biased the core from a bench current source.

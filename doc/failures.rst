@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each note gives a failure met while the first cut was built, its cause and the
-fix. Figures are schematic simulations.
+Each note gives a failure met while the design was built and taken over the
+corners, its cause and the fix. Figures are schematic simulations.
 
 Core and bias
 -------------
@@ -169,3 +169,20 @@ Offset voided the settling runs
 Settling bench too slow at 200 kS/s
    A fixed 2 ns maximum step made the 200 kS/s run take over five minutes of
    CPU. The step is now 0.4% of the clock period.
+
+CMFB margin read at a resonance
+   The 1 GH DC path on vcmfb rang with the 150 fF of sense capacitors near
+   13 Hz. The common-mode loop gain crossed 0 dB at 11 Hz, and the loop
+   benches read the margin there. The paths are now 1e15 H, which ring near
+   0.02 Hz, and a run whose loop gain crosses 0 dB falling more than once is
+   void. At loop_2m and tt the margin now reads 87.7 degrees at 11.9 MHz.
+
+Reference nodes left singular at ss_cold
+   With the reference's clocks held still, several start-up nodes (pump_m,
+   kick_m, kick_g, charge, charge_m, flag_m and replica_u) sit between two
+   off transistors. At -40 C their leakage was too small for the matrix, so
+   Newton, gmin and source stepping all failed, and ngspice fell back to a
+   transient operating point with the DC-path inductors open. The reference
+   was then dead and the outputs sat at 37 mV. The small-signal benches now
+   set rshunt to 1 Tohm, turn the transient fallback off, and void a run
+   whose inductors carry voltage or whose reference is out of regulation.
