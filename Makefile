@@ -3,7 +3,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: function test unit signoff bench block clean
+BENCHES ?=
+CORNERS ?=
+
+.PHONY: function test unit signoff bench block crossings clean
 
 # Run the function bench at the typical corner
 function:
@@ -25,9 +28,14 @@ signoff:
 bench:
 	signoff sim signoff/sample_hold.toml $(BENCH) --corner $(CORNER)
 
-# Run one block bench by hand, for example make block DECK=benches/blocks/clkgen.sp CORNER=ss_cold
+# Run one bench of the crossings configuration, for example make block DECK=benches/blocks/clkgen.sp CORNER=ff_cold_low
 block:
-	tclsh scripts/corner.tcl $(CORNER) $(DECK)
+	signoff sim benches/crossings.toml $(basename $(notdir $(DECK))) --corner $(CORNER)
+
+# Run the block benches at the crossed corners and write doc/crossings.rst
+# Narrow a rerun with BENCHES="clkgen scref" or CORNERS="ff_hot_low".
+crossings:
+	tclsh scripts/crossings.tcl -benches "$(BENCHES)" -corners "$(CORNERS)"
 
 clean:
 	rm -rf build spec

@@ -123,6 +123,12 @@ echo "turn_off_ns = $&toff"
 let oxmax = max(oxide, flip_oxide)
 echo "max_oxide_v = $&oxmax"
 echo "flip_oxide_v = $&flip_oxide"
+
+* Give each switch's oxide as a share of the supply
+let oxide_pct = 100 * oxide / supply_v
+let flip_pct = 100 * flip_oxide / supply_v
+echo "oxide_vdd_pct = $&oxide_pct"
+echo "flip_oxide_vdd_pct = $&flip_pct"
 echo "off_vgs_max_v = $&off_vgs"
 echo "leak_b_na = $&leak_b"
 echo "leak_a_na = $&leak_a"
