@@ -80,6 +80,11 @@ proc slurp {path} {
     return $text
 }
 
+# Tell a finite number from nan, inf and text
+proc finite {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 # Judge one finished run from what signoff printed and wrote
 # A row passes only when signoff printed it as met and values.csv holds its number.
 # Anything else, an unknown line included, fails the case with its reason.
@@ -113,6 +118,7 @@ proc judge {config bench output values_text status} {
         lappend reasons "values.csv is missing or has no header"
     }
     foreach line [lrange $lines 1 end] {
+        if {[string trim $line] eq ""} continue
         set fields [split $line ,]
         if {[llength $fields] != 5} {
             lappend reasons "unparsed line in values.csv: $line"
@@ -137,7 +143,7 @@ proc judge {config bench output values_text status} {
             lappend reasons "$name was not printed"
         } elseif {![string match "met *" [dict get $verdicts $name]]} {
             lappend reasons "$name [dict get $verdicts $name]"
-        } elseif {![string is double -strict $value]} {
+        } elseif {![finite $value]} {
             lappend reasons "$name is met but has no number in values.csv"
         }
     }
