@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
 # Run the block benches at the crossed corners
 
-set usage {usage: crossings.tcl ?-config FILE? ?-benches LIST? ?-corners LIST? ?-jobs N? ?-folder DIR? ?-table FILE?
+set usage {usage: crossings.tcl ?-config FILE? ?-benches LIST? ?-corners LIST? ?-jobs N? ?-folder DIR? ?-table FILE? ?-table-only 1?
 
 Runs each bench of the configuration once at each crossed corner through
 signoff sim, at most N at once (default 2), and writes one table of every
 bench and crossed corner from the results stored in the folder. -benches and
--corners narrow what runs; the table keeps the stored results of the rest.}
+-corners narrow what runs; the table keeps the stored results of the rest.
+-table-only 1 rewrites the table from the stored results without running.}
 
 # Read the few keys of a configuration that the runs need
 # Only [[bench]], [[corner]] and [[spec]] names, spec figures and vars.crossed are read.
@@ -15,7 +16,7 @@ proc read_config {path} {
     set handle [open $path]
     set lines [split [read $handle] \n]
     close $handle
-    set config [dict create benches {} corners {} corner_info {} rows {} crossed {}]
+    set config [dict create benches {} decks {} blocks {} corners {} corner_info {} rows {} crossed {}]
     set section ""
     set entry {}
     foreach line [concat $lines {{[end]}}] {
@@ -25,7 +26,10 @@ proc read_config {path} {
         # Close the entry before a new header
         if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?$} $line -> header]} {
             switch -- $section {
-                bench {dict lappend config benches [dict get $entry name]}
+                bench {
+                    dict lappend config benches [dict get $entry name]
+                    dict set config decks [dict get $entry name] [expr {[dict exists $entry deck] ? [dict get $entry deck] : ""}]
+                }
                 corner {
                     dict lappend config corners [dict get $entry name]
                     dict set config corner_info [dict get $entry name] $entry
@@ -36,6 +40,9 @@ proc read_config {path} {
                 }
                 vars {
                     if {[dict exists $entry crossed]} {dict set config crossed [split [dict get $entry crossed] ", "]}
+                    dict for {key value} $entry {
+                        if {[regexp {^blocks_(\w+)$} $key -> bench]} {dict set config blocks $bench $value}
+                    }
                 }
             }
             set section $header
@@ -179,7 +186,7 @@ proc start {job} {
     set channel [open |$command r]
     fconfigure $channel -blocking 0 -buffering line
     dict set running $channel [dict create bench $bench corner $corner stem $stem output "" \
-        started [clock seconds]]
+        started [clock seconds] revision [commit $::root]]
     fileevent $channel readable [list collect $channel]
 }
 
@@ -203,7 +210,7 @@ proc collect {channel} {
 
 # Judge a finished run, store its result and report it
 proc finish {run status} {
-    global options config done total root
+    global options config done total
     dict with run {}
     set handle [open $stem.log w]
     puts -nonewline $handle $output
@@ -212,7 +219,7 @@ proc finish {run status} {
     dict set verdict bench $bench
     dict set verdict corner $corner
     dict set verdict cpu [cpu_seconds $stem.time]
-    dict set verdict commit [commit $root]
+    dict set verdict commit $revision
     set handle [open $stem.result w]
     puts $handle $verdict
     close $handle
@@ -246,6 +253,25 @@ proc stored {folder bench corner} {
             reasons [list "not run, or its result is unreadable"]]
     }
     return $text
+}
+
+# Join rows that failed for the same reason, and drop signoff's log pointers
+proc condense {reasons} {
+    set groups [dict create]
+    foreach reason $reasons {
+        regsub {; see \S+$} $reason "" reason
+        if {[regexp {^(\S+) ((not measured|missed on|was not|is met).*)$} $reason -> row rest]} {
+            dict lappend groups $rest $row
+        } else {
+            dict lappend groups $reason ""
+        }
+    }
+    set lines {}
+    dict for {rest rows} $groups {
+        set rows [lsearch -all -inline -not -exact $rows ""]
+        lappend lines [string trim "[join $rows {, }] $rest"]
+    }
+    return $lines
 }
 
 # Escape text for a table cell
@@ -282,7 +308,22 @@ proc write_table {config folder path} {
         "architecture's or the project's own. Every figure is a schematic" \
         "simulation. A case passes only when signoff printed each of its rows as met." \
         "A crashed run, a missing figure and an unparsed line count as fails." ""
+    lappend lines "You can rerun some cases with, for example," \
+        "\`\`make crossings BENCHES=scref CORNERS=ff_cold_high\`\`. The table then keeps" \
+        "the stored results of the other cases, and each result names the commit" \
+        "that it was run at (marked +changes when spice/ or benches/ differed from" \
+        "it) and its CPU time. The noise row is read at 85 C at every corner, as" \
+        "the specification asks." ""
     lappend lines "$passed of $count cases pass. The runs took [format %.0f $total_cpu] s of CPU in all." ""
+    # List the benches
+    lappend lines "Benches" "-------" ""
+    lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Bench" "     - Deck" "     - Blocks"
+    foreach bench $benches {
+        set blocks [expr {[dict exists $config blocks $bench] ? [dict get $config blocks $bench] : ""}]
+        lappend lines "   * - $bench" "     - [dict get $config decks $bench]" "     - [cell $blocks]"
+    }
+    lappend lines ""
+
     # List the crossed corners
     lappend lines "Corners" "-------" ""
     lappend lines ".. list-table::" "   :header-rows: 1" "" \
@@ -302,7 +343,7 @@ proc write_table {config folder path} {
     foreach result $results {
         set word [expr {[dict get $result pass] ? "pass" : "fail"}]
         set figures [join [dict get $result figures] ", "]
-        set reasons [join [dict get $result reasons] "; "]
+        set reasons [join [condense [dict get $result reasons]] "; "]
         set note ""
         if {[dict get $result commit] ne ""} {
             set note " (at [dict get $result commit], [dict get $result cpu] s CPU)"
@@ -321,7 +362,7 @@ proc main {arguments} {
     global options config queue running started done total root usage
     set root [file normalize [file join [file dirname [info script]] ..]]
     set options [dict create config benches/crossings.toml benches "" corners "" jobs 2 \
-        folder build/crossings table doc/crossings.rst]
+        folder build/crossings table doc/crossings.rst table-only 0]
     if {[llength $arguments] % 2} {puts stderr $usage; exit 2}
     foreach {key value} $arguments {
         set key [string trimleft $key -]
@@ -337,6 +378,13 @@ proc main {arguments} {
     if {[llength [dict get $config crossed]] == 0} {
         puts stderr "crossings: [dict get $options config] lists no crossed corners in vars.crossed"
         exit 2
+    }
+
+    # Rewrite the table from the stored results alone
+    if {[dict get $options table-only]} {
+        lassign [write_table $config [dict get $options folder] [dict get $options table]] passed count
+        puts "crossings: [dict get $options table] holds $passed passes of $count cases"
+        exit 0
     }
 
     # Pick the cases to run

@@ -40,6 +40,10 @@ test config-rows {rows keep their figures, and each bench gets its own} -body {
     list [bench_rows $config clock] [bench_rows $config ladder]
 } -result {{{clock_gap clock.gap_ns} {clock_early clock.early_ns}} {{ladder_error ladder.error_mv}}}
 
+test config-blocks {decks and the blocks that a bench serves are read} -body {
+    list [dict get $config decks clock] [dict get $config blocks]
+} -result {benches/blocks/clock.sp {clock sh_clock}}
+
 test config-corner {a corner keeps its supply, temperature and passives} -body {
     set info [dict get $config corner_info fast_low]
     list [dict get $info vdd] [dict get $info temp] [dict get $info res] [dict get $info process]
@@ -122,6 +126,15 @@ test judge-no-rows {a bench with no row fails} -body {
 test finite-numbers {finite numbers are told from nan, inf and text} -body {
     lmap text {1.6 -0.5 2e-3 .5 nan inf -Inf 1.6ns {} 0x10} {finite $text}
 } -result {1 1 1 1 0 0 0 0 0 0}
+
+test condense-reasons {rows failing for one reason share a line, other reasons keep theirs} -body {
+    condense {
+        {gain not measured: ngspice: Error: void; see build/x/run.log}
+        {margin not measured: ngspice: Error: void; see build/x/run.log}
+        {edge missed on the schematic: 50 dB (at least 55) at slow_high}
+        {signoff sim ended with status 2}
+    }
+} -result {{gain, margin not measured: ngspice: Error: void} {edge missed on the schematic: 50 dB (at least 55) at slow_high} {signoff sim ended with status 2}}
 
 test cpu-seconds {user and system time are added} -body {
     list [cpu_seconds [write time.txt "cpu 2.5 0.2\n"]] [cpu_seconds [file join $work none.txt]]

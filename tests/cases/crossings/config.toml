@@ -4,6 +4,7 @@ kit = "ihp-sg13g2"
 
 [vars]
 crossed = "slow_high, fast_low"
+blocks_clock = "sh_clock"
 
 [[corner]]
 name = "tt"
