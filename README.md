@@ -76,7 +76,8 @@ You need ngspice, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-of
 | `make` | runs the function bench at the typical corner and prints its figures |
 | `make test` | runs the project's own tests, then `signoff run` on each configuration in signoff/ |
 | `make bench BENCH=settle_2m CORNER=ss_hot` | runs one sign-off bench at one corner |
-| `make block DECK=benches/blocks/clkgen.sp CORNER=ss_cold` | runs one block bench by hand |
+| `make block DECK=benches/blocks/clkgen.sp CORNER=ff_cold_low` | runs one bench of the crossings configuration at one of its corners |
+| `make crossings` | runs each block's shortest bench at the seven crossed corners and writes doc/crossings.rst (about 20 minutes on two cores) |
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which is the one list of figures not met yet and of parts not built yet.
 
@@ -85,8 +86,8 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OP
 | folder | holds |
 |---|---|
 | spice/ | one block a file |
-| benches/ | the sign-off decks, the next-stage load, and benches/blocks/ with one short bench a block |
-| scripts/ | the Tcl measurement scripts and the corner runner |
+| benches/ | the sign-off decks, the next-stage load, benches/blocks/ with one short bench a block, and crossings.toml with the crossed corners |
+| scripts/ | the Tcl measurement scripts and the crossings runner |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| tests/ | tcltest files and the planted faults |
+| tests/ | tcltest files, their own inputs in cases/, and the planted faults |
 | doc/ | the design review table and the design failure notes |
