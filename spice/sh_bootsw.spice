@@ -2,10 +2,10 @@
 .subckt sh_bootsw vdd vss on onb a b
 
 * Pass the signal
-XMS a gate b vss sg13_lv_nmos w=5u l=0.13u ng=2 $ under 270 ohm at ss, flat within 60 ohm
+XMS a gate b vss sg13_lv_nmos w=6u l=0.13u ng=2 $ under 270 ohm at ss with bcs passives, flat within 60 ohm
 
 * Hold vdd on the boost capacitor
-XCB top bottom cap_cmim w=11.5u l=11.5u $ 200 fF, about twelve times its gate and top-plate load
+XCB top bottom cap_cmim w=12.6u l=12.6u $ 240 fF, about twelve times its gate and top-plate load
 
 * Precharge the capacitor while off
 XMCH top gate vdd top sg13_lv_pmos w=1u l=0.13u $ gated by the switch gate, well at the boosted plate
