@@ -140,6 +140,34 @@ Flip switch oxide stress
    slower top-plate switch and a smaller bottom-plate device hold it to
    vdd + 35 mV for the real flip step of up to 0.36 V.
 
+Ladder too slow at a crossed corner
+   With en low the foot switch breaks the ladder and both outputs drift up
+   to vdd. After enable they fell through 2 pF and the 2 Mohm ladder, which
+   took 15.2 us to come within 1 mV at ss with wcs passives, 1.32 V and
+   -40 C, past period 30 at 2 MS/s. At a constant input common mode the
+   outputs take almost no charge a period, so each now has 1.2 pF, and the
+   slowest corner settles in 9.2 us.
+
+Switch resistance with bcs passives
+   With bcs passives the boost capacitor is smaller, so the bootstrapped
+   switch gets less overdrive. It reached 272 ohm at ss_hot with bcs
+   passives and spread by 62 ohm over the signal range at ss_cold with bcs
+   passives. The switch and its capacitor are now 1.2 times larger together
+   (6 um and 240 fF), which gives 219 ohm and 48 ohm and keeps the
+   capacitor's ratio to its load.
+
+Bootstrapped switch oxide at the on edge (open)
+   Several oxides of the switch sit at exactly vdd at rest (pull to gate,
+   vdd to gate, on to the bottom plate), so any clock kick past a rail
+   exceeds vdd. At the rising edge of on, pull floats for a moment and is
+   coupled 36 mV above vdd, the gate dips 17 mV below ground as XMOFF2
+   releases its channel charge, and the bottom plate dips 25 to 130 mV
+   below ground while the top plate shares its charge with the gate. The
+   largest oxide voltage is 100.9 to 105% of vdd at every corner for about
+   0.2 ns. Four resequencings of the pull and bottom-plate devices moved the
+   excess between nodes without removing it, so the case stays open on the
+   pending list.
+
 Benches
 -------
 
