@@ -36,7 +36,8 @@ proc read_config {path} {
                 }
                 spec {
                     if {![dict exists $entry figure]} {error "$path: spec row [dict get $entry name] has no figure"}
-                    dict lappend config rows [list [dict get $entry name] [dict get $entry figure]]
+                    set only [expr {[dict exists $entry corners] ? [dict get $entry corners] : ""}]
+                    dict lappend config rows [list [dict get $entry name] [dict get $entry figure] $only]
                 }
                 vars {
                     if {[dict exists $entry crossed]} {dict set config crossed [split [dict get $entry crossed] ", "]}
@@ -52,7 +53,9 @@ proc read_config {path} {
 
         # Keep quoted and plain values of the sections read
         if {$section ni {bench corner spec vars}} continue
-        if {[regexp {^(\w+)\s*=\s*"([^"]*)"} $line -> key value]} {
+        if {[regexp {^corners\s*=\s*\[([^\]]*)\]} $line -> list]} {
+            dict set entry corners [regexp -all -inline {[^\s",]+} $list]
+        } elseif {[regexp {^(\w+)\s*=\s*"([^"]*)"} $line -> key value]} {
             dict set entry $key $value
         } elseif {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)\s*(#.*)?$} $line -> key value]} {
             dict set entry $key $value
@@ -68,12 +71,15 @@ proc read_config {path} {
     return $config
 }
 
-# List the rows of one bench, as name and figure
-proc bench_rows {config bench} {
+# List the rows of one bench that hold at a corner, as name and figure
+# A row that names its corners is left out elsewhere, since signoff sim judges every row it runs.
+proc bench_rows {config bench {corner ""}} {
     set rows {}
     foreach row [dict get $config rows] {
-        lassign $row name figure
-        if {[string match "$bench.*" $figure]} {lappend rows $row}
+        lassign $row name figure only
+        if {![string match "$bench.*" $figure]} continue
+        if {$corner ne "" && [llength $only] && $corner ni $only} continue
+        lappend rows [list $name $figure]
     }
     return $rows
 }
@@ -95,8 +101,8 @@ proc finite {text} {
 # Judge one finished run from what signoff printed and wrote
 # A row passes only when signoff printed it as met and values.csv holds its number.
 # Anything else, an unknown line included, fails the case with its reason.
-proc judge {config bench output values_text status} {
-    set rows [bench_rows $config $bench]
+proc judge {config bench output values_text status {corner ""}} {
+    set rows [bench_rows $config $bench $corner]
     set reasons {}
     set figures {}
     if {[llength $rows] == 0} {lappend reasons "the configuration has no row on bench $bench"}
@@ -215,7 +221,7 @@ proc finish {run status} {
     set handle [open $stem.log w]
     puts -nonewline $handle $output
     close $handle
-    set verdict [judge $config $bench $output [slurp [file join $stem spec values.csv]] $status]
+    set verdict [judge $config $bench $output [slurp [file join $stem spec values.csv]] $status $corner]
     dict set verdict bench $bench
     dict set verdict corner $corner
     dict set verdict cpu [cpu_seconds $stem.time]

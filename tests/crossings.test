@@ -38,7 +38,16 @@ test config-names {benches, corners and crossed corners are read} -body {
 
 test config-rows {rows keep their figures, and each bench gets its own} -body {
     list [bench_rows $config clock] [bench_rows $config ladder]
-} -result {{{clock_gap clock.gap_ns} {clock_early clock.early_ns}} {{ladder_error ladder.error_mv}}}
+} -result {{{clock_gap clock.gap_ns} {clock_early clock.early_ns} {clock_current clock.off_na}} {{ladder_error ladder.error_mv}}}
+
+test config-row-corners {a row given at tt only is left out at a crossed corner and kept at tt} -body {
+    list [llength [bench_rows $config clock slow_high]] [llength [bench_rows $config clock tt]]
+} -result {2 3}
+
+test judge-other-corner {a row given at tt only is not judged at a crossed corner, though signoff prints it} -body {
+    set output "$met_output\nrow clock_current, missed on the schematic: 60 nA (at most 50) at slow_high\n"
+    dict get [judge $config clock $output "${met_values}clock_current,slow_high,60,nA,schematic\n" 1 slow_high] pass
+} -result 1
 
 test config-blocks {decks and the blocks that a bench serves are read} -body {
     list [dict get $config decks clock] [dict get $config blocks]
@@ -59,20 +68,20 @@ test config-unknown-crossed {a crossed corner that is not a corner fails} -body 
 } -returnCodes error -match glob -result {*crossed corner fast_cold is not a corner}
 
 test judge-met {every row met with a number passes, with the figures in row order} -body {
-    set verdict [judge $config clock $met_output $met_values 0]
+    set verdict [judge $config clock $met_output $met_values 0 slow_high]
     list [dict get $verdict pass] [dict get $verdict figures] [dict get $verdict reasons]
 } -result {1 {{gap_ns 1.6} {early_ns 1.4}} {}}
 
 test judge-missed-first {a missed first row fails and names its value} -body {
     set output [string map {{row clock_gap, met on the schematic: 1.6} {row clock_gap, missed on the schematic: 0.6}} $met_output]
     set values [string map {clock_gap,slow_high,1.6 clock_gap,slow_high,0.6} $met_values]
-    set verdict [judge $config clock $output $values 1]
+    set verdict [judge $config clock $output $values 1 slow_high]
     list [dict get $verdict pass] [dict get $verdict reasons]
 } -result {0 {{clock_gap missed on the schematic: 0.6 ns (at least 1, at most 3) at slow_high}}}
 
 test judge-missed-second {a missed second row fails and the first does not} -body {
     set output [string map {{row clock_early, met on the schematic: 1.4} {row clock_early, missed on the schematic: 0.4}} $met_output]
-    set verdict [judge $config clock $output $met_values 1]
+    set verdict [judge $config clock $output $met_values 1 slow_high]
     list [dict get $verdict pass] [llength [dict get $verdict reasons]] [string match "clock_early missed*" [lindex [dict get $verdict reasons] 0]]
 } -result {0 1 1}
 
@@ -81,40 +90,40 @@ test judge-void {a void run, not measured, fails with signoff's reason} -body {
 row clock_gap, not measured: 1 of 1 runs gave no value: at slow_high, ngspice: Error: timestep too small
 row clock_early, not measured: 1 of 1 runs gave no value: at slow_high, ngspice: Error: timestep too small
 "
-    set verdict [judge $config clock $output "row,where,value,unit,netlist\n" 1]
+    set verdict [judge $config clock $output "row,where,value,unit,netlist\n" 1 slow_high]
     list [dict get $verdict pass] [dict get $verdict figures] [llength [dict get $verdict reasons]] \
         [string match "*timestep too small*" [lindex [dict get $verdict reasons] 0]]
 } -result {0 {{gap_ns none} {early_ns none}} 2 1}
 
 test judge-not-printed {a row that signoff did not print fails} -body {
     set output [join [lsearch -all -inline -not -glob [split $met_output \n] "row clock_early*"] \n]
-    set verdict [judge $config clock $output $met_values 0]
+    set verdict [judge $config clock $output $met_values 0 slow_high]
     list [dict get $verdict pass] [dict get $verdict reasons]
 } -result {0 {{clock_early was not printed}}}
 
 test judge-unparsed {an unknown line from signoff fails the case} -body {
-    set verdict [judge $config clock "$met_output\nTraceback (most recent call last):\n" $met_values 0]
+    set verdict [judge $config clock "$met_output\nTraceback (most recent call last):\n" $met_values 0 slow_high]
     list [dict get $verdict pass] [dict get $verdict reasons]
 } -result {0 {{unparsed line from signoff: Traceback (most recent call last):}}}
 
 test judge-no-values {a missing values.csv fails even with rows met} -body {
-    set verdict [judge $config clock $met_output "" 0]
+    set verdict [judge $config clock $met_output "" 0 slow_high]
     list [dict get $verdict pass] [lindex [dict get $verdict reasons] 0]
 } -result {0 {values.csv is missing or has no header}}
 
 test judge-garbled-values {a garbled values.csv line fails} -body {
-    set verdict [judge $config clock $met_output "$met_values\nclock_gap;1.6\n" 0]
+    set verdict [judge $config clock $met_output "$met_values\nclock_gap;1.6\n" 0 slow_high]
     list [dict get $verdict pass] [dict get $verdict reasons]
 } -result {0 {{unparsed line in values.csv: clock_gap;1.6}}}
 
 test judge-met-without-number {a row met with no number fails} -body {
     set values [string map {clock_early,slow_high,1.4 clock_early,slow_high,nan} $met_values]
-    set verdict [judge $config clock $met_output $values 0]
+    set verdict [judge $config clock $met_output $values 0 slow_high]
     list [dict get $verdict pass] [dict get $verdict reasons]
 } -result {0 {{clock_early is met but has no number in values.csv}}}
 
 test judge-crash {signoff ending with another status fails even with rows met} -body {
-    set verdict [judge $config clock $met_output $met_values 2]
+    set verdict [judge $config clock $met_output $met_values 2 slow_high]
     list [dict get $verdict pass] [dict get $verdict reasons]
 } -result {0 {{signoff sim ended with status 2}}}
 

@@ -48,6 +48,13 @@ figure = "clock.early_ns"
 min = 1
 
 [[spec]]
+name = "clock_current"
+figure = "clock.off_na"
+max = 50
+corners = ["tt"]
+reason = "given at tt only"
+
+[[spec]]
 name = "ladder_error"
 figure = "ladder.error_mv"
 at = {temp = 85}
