@@ -4,12 +4,21 @@
 # Name the limits in per cent
 set settle_limit 1.0
 
+# Name the reference step's checks, its size in per cent of the current and its settling in per cent of the step
+set step_low 4.0
+set step_high 6.0
+set step_settle_limit 10.0
+
+# Name the periods
+set last_period 70
+set step_periods 25
+
 # Read column files
 source [file join [file dirname [info script]] columns.tcl]
 
-# Load one file and check that it spans periods 0 to 70
+# Load one file and check that it spans the start-up and the step
 proc load {name} {
-    set table [read_columns $name {time current period enable}]
+    set table [read_columns $name {time current period enable step}]
     set times [dict get $table time]
     if {[llength $times] < 2} {error "$name holds [llength $times] samples"}
     set period [constant $table period]
@@ -17,8 +26,15 @@ proc load {name} {
     if {$period <= 0} {error "$name has period $period"}
     set slack [expr {1e-6 * $period}]
     if {[lindex $times 0] > $enable + $slack} {error "$name starts at [lindex $times 0] s, after enable at $enable s"}
+
+    # Check that the step lands on the boundary of period 70
+    set step [expr {([constant $table step] - $enable) / $period}]
+    if {abs($step - $::last_period) > 1e-6} {
+        error [format "%s steps the reference at period %.4f, not at period %d" $name $step $::last_period]
+    }
+    set end [expr {$::last_period + $::step_periods}]
     set reached [expr {([lindex $times end] - $enable) / $period}]
-    if {$reached < 70 - 1e-6} {error [format "%s stops at period %.2f, before period 70" $name $reached]}
+    if {$reached < $end - 1e-6} {error [format "%s stops at period %.2f, before period %d" $name $reached $end]}
 
     # Integrate the current by trapezoids
     set area 0.0
@@ -85,7 +101,37 @@ proc reduce {name} {
         set largest [expr {max($largest, [average $trace $index [expr {$index + 1}]])}]
     }
     set overshoot [expr {100 * ($largest - $final) / $final}]
-    return [dict create final $final error $error overshoot $overshoot]
+
+    # Measure the step from the settled current to the last ten periods
+    set step_start $::last_period
+    set step_end [expr {$step_start + $::step_periods}]
+    set stepped [average $trace [expr {$step_end - 10}] $step_end]
+    set size [expr {$stepped - $final}]
+    set size_pct [expr {100 * $size / $final}]
+    if {!($size_pct >= $::step_low && $size_pct <= $::step_high)} {
+        error [format "%s: the reference step moves the current by %.3f%%, not by %g to %g%%" \
+            $name $size_pct $::step_low $::step_high]
+    }
+    set early [expr {100 * abs([average $trace [expr {$step_end - 15}] [expr {$step_end - 10}]] - $stepped) / $size}]
+    if {$early > $::step_settle_limit} {
+        error [format "%s: periods %d to %d differ from the stepped current by %.2f%% of the step, so the loop still moves" \
+            $name [expr {$step_end - 15}] [expr {$step_end - 10}] $early]
+    }
+    for {set index [expr {$step_end - 10}]} {$index < $step_end} {incr index} {
+        set drift [expr {100 * abs([average $trace $index [expr {$index + 1}]] - $stepped) / $size}]
+        if {$drift > $::step_settle_limit} {
+            error [format "%s: period %d differs from the stepped current by %.2f%% of the step" $name $index $drift]
+        }
+    }
+
+    # Take the largest period after the step
+    set largest $stepped
+    for {set index $step_start} {$index < $step_end} {incr index} {
+        set largest [expr {max($largest, [average $trace $index [expr {$index + 1}]])}]
+    }
+    set step_overshoot [expr {100 * ($largest - $stepped) / $size}]
+    return [dict create final $final error $error overshoot $overshoot \
+        step $size_pct step_overshoot $step_overshoot stepped $stepped]
 }
 
 # Reduce both files and print the figures
@@ -99,6 +145,10 @@ proc main {argv} {
     puts [format "ratio = %.5f" [expr {[dict get $fast final] / [dict get $slow final]}]]
     puts [format "final_200k_ua = %.5f" [expr {[dict get $slow final] * 1e6}]]
     puts [format "final_2m_ua = %.5f" [expr {[dict get $fast final] * 1e6}]]
+    puts [format "step_overshoot_200k_pct = %.4f" [dict get $slow step_overshoot]]
+    puts [format "step_overshoot_2m_pct = %.4f" [dict get $fast step_overshoot]]
+    puts [format "step_200k_pct = %.4f" [dict get $slow step]]
+    puts [format "step_2m_pct = %.4f" [dict get $fast step]]
 }
 
 if {[catch {main $argv} message]} {

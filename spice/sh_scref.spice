@@ -5,6 +5,11 @@
 XMEP enable_n en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ logic
 XMEN enable_n en vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic
 
+* Decouple the reference input
+* Without it the 1 kohm source and the cascode and bridge gates form a stiff node, and the solver
+* stopped on vref at ss_hot. The time constant stays near 1 ns.
+XCV vref vss cap_cmim w=25.8u l=25.8u $ 1 pF
+
 * Switch Cref between x and ground
 XMSA x clk_a cref vss sg13_lv_nmos w=0.8u l=0.13u $ settles within clk_a at 2 MS/s ss_cold, about 0.6 nA off at ff_hot
 XMSB cref clk_b vss vss sg13_lv_nmos w=0.8u l=0.13u $ empties Cref within clk_b at 2 MS/s ss_cold

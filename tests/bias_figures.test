@@ -37,16 +37,32 @@ proc average {response first last} {
     expr {([evaluate $integral $last] - [evaluate $integral $first]) / ($last - $first)}
 }
 
+# Average a start-up with a step of the given size at period 70
+proc average_stepped {response step first last} {
+    lassign $step stepping size
+    set value [average $response $first $last]
+    if {$first >= 70} {set value [expr {$value + $size * [average $stepping [expr {$first - 70}] [expr {$last - 70}]]}]}
+    return $value
+}
+
 # Work out the figures a response should give
-proc expected {response} {
+proc expected {response {step {}}} {
+    if {$step eq ""} {set step $::step_default}
     set final [average $response 60 70]
     set largest $final
     for {set index 0} {$index < 70} {incr index} {
         set largest [expr {max($largest, [average $response $index [expr {$index + 1}]])}]
     }
+    set stepped [average_stepped $response $step 85 95]
+    set step_largest $stepped
+    for {set index 70} {$index < 95} {incr index} {
+        set step_largest [expr {max($step_largest, [average_stepped $response $step $index [expr {$index + 1}]])}]
+    }
     dict create final $final \
         error [expr {100 * abs([average $response 50 51] - $final) / $final}] \
-        overshoot [expr {100 * ($largest - $final) / $final}]
+        overshoot [expr {100 * ($largest - $final) / $final}] \
+        step [expr {100 * ($stepped - $final) / $final}] \
+        step_overshoot [expr {100 * ($step_largest - $stepped) / ($stepped - $final)}]
 }
 
 # Write a file as given
@@ -58,10 +74,12 @@ proc write {name text} {
     return $path
 }
 
-# Write a trace as wrdata does, dead before enable, on uneven time steps
-proc trace {name response final period {span 70} {knots {}} {gap {0 0}}} {
+# Write a trace as wrdata does, dead before enable, on uneven time steps, with a step at period 70
+proc trace {name response final period {span 95} {knots {}} {gap {0 0}} {step {}} {step_at 70}} {
+    if {$step eq ""} {set step $::step_default}
+    lassign $step stepping size
     set enable [expr {2.5 * $period}]
-    set text [format "%-16s%-16s%-16s%-16s\n" " time" current period enable]
+    set text [format "%-16s%-16s%-16s%-16s%-16s\n" " time" current period enable step]
     set phases {}
     # Place 150 points a period, crowded at its start and off its edges
     for {set index 0} {$index < 150} {incr index} {lappend phases [expr {(($index + 0.37) / 150) ** 1.5}]}
@@ -73,10 +91,13 @@ proc trace {name response final period {span 70} {knots {}} {gap {0 0}}} {
             if {$u < $span && ($u <= [lindex $gap 0] || $u >= [lindex $gap 1])} {lappend points $u}
         }
     }
+    if {$span > 70} {lappend points 70.0}
     lappend points $span {*}$knots
     foreach u [lsort -real -unique $points] {
-        set current [expr {$u > 0 ? $final * [evaluate [lindex $response 0] $u] : 0.0}]
-        append text [format " %.8e  %.8e  %.8e  %.8e \n" [expr {$enable + $u * $period}] $current $period $enable]
+        set current [expr {$u > 0 ? [evaluate [lindex $response 0] $u] : 0.0}]
+        if {$u > 70} {set current [expr {$current + $size * [evaluate [lindex $stepping 0] [expr {$u - 70}]]}]}
+        append text [format " %.8e  %.8e  %.8e  %.8e  %.8e \n" [expr {$enable + $u * $period}] \
+            [expr {$final * $current}] $period $enable [expr {$enable + $step_at * $period}]]
     }
     return [write $name $text]
 }
@@ -115,6 +136,9 @@ proc void {args} {
     if {$code != 0 && [regexp {^Error: [^\n]+$} $output]} {return "void: $output"}
     return "not void, exit $code: $output"
 }
+
+# Step the reference by 5% with a time constant of 3 periods, unless a test says otherwise
+set step_default [list [exponential 3.0] 0.05]
 
 # Pair an exponential start at 200 kS/s with a ringing start at 2 MS/s
 # A time constant of 8 periods would fail the settling rule (1.3% in periods 30 to 40), so take 7
@@ -168,7 +192,7 @@ test bias-1.12 {swapped files swap the overshoots} {
 test bias-2.1 {bump in period 50 gives its error, and no other period does} -body {
     set flat [list {u 1.0} {u $u}]
     set bump [list {u {1.0 + 0.2 * max(0.0, 1 - abs($u - 50.5) / 0.25)}} {}]
-    set file [trace bump.dat $bump 1.6e-6 $slow_period 70 {50.25 50.5 50.75}]
+    set file [trace bump.dat $bump 1.6e-6 $slow_period 95 {50.25 50.5 50.75}]
     set result [figures $file [trace flat.dat $flat 16e-6 $fast_period]]
     list [near [dict get $result error_200k_pct] 5.0 0.001] [near [dict get $result overshoot_200k_pct] 5.0 0.001] \
         [near [dict get $result error_2m_pct] 0 0.0001] [near [dict get $result overshoot_2m_pct] 0 0.0001]
@@ -177,7 +201,7 @@ test bias-2.1 {bump in period 50 gives its error, and no other period does} -bod
 # Ramp up and down across the edges of period 50, sampled only at the corners
 test bias-2.2 {coarse steps across the period edges are interpolated} -body {
     set ramp [list {u {1.0 + 0.1 * max(0.0, min(1.0, ($u - 49.6) / 0.8, (51.4 - $u) / 0.8))}} {}]
-    set file [trace ramp.dat $ramp 1.6e-6 $slow_period 70 {49.6 50.4 50.6 51.4} {49.6 51.4}]
+    set file [trace ramp.dat $ramp 1.6e-6 $slow_period 95 {49.6 50.4 50.6 51.4} {49.6 51.4}]
     set result [figures $file $fast_file]
     list [near [dict get $result error_200k_pct] 8.0 0.001] [near [dict get $result overshoot_200k_pct] 8.0 0.001]
 } -result {ok ok}
@@ -188,11 +212,62 @@ test bias-3.1 {slow start with a time constant of 30 periods is void} -body {
 } -match glob -result {void: Error: *periods 30 to 40 differ from the final current by *}
 test bias-3.2 {step of 3% in period 68 is void by the single-period rule} -body {
     set step [list {u {$u < 68 ? 1.0 : 1.03}} {}]
-    void $slow_file [trace step.dat $step 16e-6 $fast_period 70 {67.9999 68.0}]
+    void $slow_file [trace step.dat $step 16e-6 $fast_period 95 {67.9999 68.0}]
 } -match glob -result {void: Error: *period 6? differs from the final current by *}
 test bias-3.3 {file that stops in period 69 is void} -body {
     void [trace stopped.dat $slow 1.6e-6 $slow_period 69.5] $fast_file
-} -match glob -result {void: Error: * stops at period 69.50, before period 70}
+} -match glob -result {void: Error: * stops at period 69.50, before period 95}
+test bias-3.4 {file that stops in period 94 is void} -body {
+    void $slow_file [trace stopped_step.dat $fast 16.3e-6 $fast_period 94.5]
+} -match glob -result {void: Error: * stops at period 94.50, before period 95}
+
+# Give a ringing step at 2 MS/s and the default exponential one at 200 kS/s
+set ringing_step [list [ringing 0.3 [expr {2 * acos(-1) / 10}]] 0.05]
+set ringing_expected [expected $fast $ringing_step]
+set ringing_file [trace ringing_step.dat $fast 16.3e-6 $fast_period 95 {} {0 0} $ringing_step]
+set stepped [figures $slow_file $ringing_file]
+set stepped_swapped [figures $ringing_file $slow_file]
+
+test bias-5.1 {stepped pair runs clean} {
+    dict get $stepped status
+} ok
+test bias-5.2 {ringing step gives its overshoot in per cent of the step} {
+    near [dict get $stepped step_overshoot_2m_pct] [dict get $ringing_expected step_overshoot] 0.01
+} ok
+test bias-5.3 {expected step overshoot is a real test} {
+    near [dict get $ringing_expected step_overshoot] 20.6 1.0
+} ok
+test bias-5.4 {exponential step barely overshoots} {
+    near [dict get $stepped step_overshoot_200k_pct] [dict get $slow_expected step_overshoot] 0.01
+} ok
+test bias-5.5 {expected exponential overshoot is small} {
+    expr {[dict get $slow_expected step_overshoot] >= 0 && [dict get $slow_expected step_overshoot] < 1}
+} 1
+test bias-5.6 {step size is printed in per cent of the final current} {
+    list [near [dict get $stepped step_200k_pct] [dict get $slow_expected step] 0.001] \
+        [near [dict get $stepped step_2m_pct] [dict get $ringing_expected step] 0.001]
+} {ok ok}
+test bias-5.7 {swapped files swap the step overshoots} {
+    list [dict get $stepped_swapped step_overshoot_200k_pct] [dict get $stepped_swapped step_overshoot_2m_pct]
+} [list [dict get $stepped step_overshoot_2m_pct] [dict get $stepped step_overshoot_200k_pct]]
+test bias-5.8 {start-up figures ignore the step} {
+    list [near [dict get $stepped overshoot_2m_pct] [dict get $fast_expected overshoot] 0.002] \
+        [near [dict get $stepped error_2m_pct] [dict get $fast_expected error] 0.002]
+} {ok ok}
+
+# Void a step that is too small, of the wrong sign, unsettled or misplaced
+test bias-6.1 {step of 2% is void} -body {
+    void [trace small_step.dat $slow 1.6e-6 $slow_period 95 {} {0 0} [list [exponential 3.0] 0.02]] $fast_file
+} -match glob -result {void: Error: *moves the current by 2.0*%, not by 4 to 6%}
+test bias-6.2 {falling step is void} -body {
+    void $slow_file [trace falling_step.dat $fast 16.3e-6 $fast_period 95 {} {0 0} [list [exponential 3.0] -0.05]]
+} -match glob -result {void: Error: *moves the current by -4.99*%, not by 4 to 6%}
+test bias-6.3 {step with a time constant of 8 periods has not settled} -body {
+    void [trace slow_step.dat $slow 1.6e-6 $slow_period 95 {} {0 0} [list [exponential 8.0] 0.05]] $fast_file
+} -match glob -result {void: Error: *periods 80 to 85 differ from the stepped current by *% of the step, so the loop still moves}
+test bias-6.4 {step at period 71 is void} -body {
+    void [trace late_step.dat $slow 1.6e-6 $slow_period 95 {} {0 0} {} 71] $fast_file
+} -match glob -result {void: Error: *steps the reference at period 71.0000, not at period 70}
 
 # Void every broken input
 test bias-4.1 {missing file} -body {
