@@ -3,7 +3,7 @@
 .include ../spice/sh_scref.spice
 .include ../spice/sh_clkgen.spice
 .include ../spice/sh_cmgen.spice
-.param fs=200k fast=2meg enable=1u periods=70 stepped=95 vnominal=0.4 vstep=0.02
+.param fs=200k fast=2meg enable=1u periods=70 stepped=100 stepped_fast=115 vnominal=0.4 vstep=0.02
 
 * Load the core as the sampler does, without its bootstrapped switches
 * Each Cs stays in its hold-phase place, so the OTA works in a closed loop and its outputs do
@@ -22,7 +22,9 @@ vdd vdd 0 pwl(0 0 200n {vdd})
 vcore vddcore 0 pwl(0 0 200n {vdd})
 ven en 0 pwl(0 0 {enable} 0 {enable+1n} {vdd})
 
-* Step the reference by 5% at the start of period 70
+* Step the reference by 5% at the start of period 70, and run 30 more periods at 200 kS/s and 45 at 2 MS/s
+* The reference loop settles slowest at 2 MS/s, at ss_hot and ff_hot, with a time constant of about
+* 10 periods, since the source is in moderate inversion there.
 vref vrefsrc 0 pwl(0 {vnominal} {enable+periods/fs} {vnominal} {enable+periods/fs+10n} {vnominal+vstep})
 rref vrefsrc vref 1k
 
@@ -49,6 +51,7 @@ xloadn outn 0 cap_cmim w=25.8u l=25.8u
 .csparam supply_volts={vdd}
 .csparam last_period={periods}
 .csparam stop_period={stepped}
+.csparam stop_period_fast={stepped_fast}
 
 .control
 set wr_singlescale
@@ -60,14 +63,18 @@ set fast = $&fast_rate
 set enable = $&enable_time
 set supply = $&supply_volts
 set span = $&last_period
-set stop = $&stop_period
+set stop_slow = $&stop_period
+set stop_fast = $&stop_period_fast
 
 foreach rate $slow $fast
   if $rate = $slow
     set tag = "200k"
+    set stop = $stop_slow
   else
     set tag = "2m"
+    set stop = $stop_fast
     alterparam fs = $fast
+    alterparam stepped = $stop_fast
     reset
   end
   echo "bias: running $tag, $stop periods from a dead start, reference step at period $span"
@@ -99,5 +106,4 @@ foreach rate $slow $fast
   end
   echo "ref_margin_{$tag}_mv = $&margin"
 end
-rusage all
 .endc

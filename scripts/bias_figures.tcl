@@ -9,7 +9,7 @@ set step_low 4.0
 set step_high 6.0
 set step_settle_limit 10.0
 
-# Name the periods
+# Name the periods: the start-up ends at period 70, and the step runs at least 25 periods
 set last_period 70
 set step_periods 25
 
@@ -35,6 +35,7 @@ proc load {name} {
     set end [expr {$::last_period + $::step_periods}]
     set reached [expr {([lindex $times end] - $enable) / $period}]
     if {$reached < $end - 1e-6} {error [format "%s stops at period %.2f, before period %d" $name $reached $end]}
+    set last [expr {int(floor($reached + 1e-6))}]
 
     # Integrate the current by trapezoids
     set area 0.0
@@ -49,7 +50,7 @@ proc load {name} {
         set previous_current $current
     }
     return [dict create name $name times $times currents [dict get $table current] areas $areas \
-        period $period enable $enable]
+        period $period enable $enable last $last]
 }
 
 # Integrate the current up to one instant
@@ -102,9 +103,9 @@ proc reduce {name} {
     }
     set overshoot [expr {100 * ($largest - $final) / $final}]
 
-    # Measure the step from the settled current to the last ten periods
+    # Measure the step from the settled current to the last ten whole periods
     set step_start $::last_period
-    set step_end [expr {$step_start + $::step_periods}]
+    set step_end [dict get $trace last]
     set stepped [average $trace [expr {$step_end - 10}] $step_end]
     set size [expr {$stepped - $final}]
     set size_pct [expr {100 * $size / $final}]

@@ -6,14 +6,14 @@ XMEN enb en vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
 * reference diode and its mirrors, each a self-cascode stack
 * The upper device holds the lower one's drain near 0.1 V in every branch, so the
 * ratios hold over the 0.5 V spread of the branch voltages at both clock rates.
-XMR rtop iref vss vss sg13_lv_nmos w=8u l=4u ng=8 $ 1 Iref, 1 um by 4 um fingers, 32 um2 for matching
-XMRC iref iref rtop vss sg13_lv_nmos w=160u l=4u ng=80 $ 20 times the lower W/L at the same length, 0.1 V on the lower drain in weak inversion
-XMR1 r1 iref vss vss sg13_lv_nmos w=8u l=4u ng=8 $ 1 Iref into the vbp stack
-XMR1C vbp iref r1 vss sg13_lv_nmos w=160u l=4u ng=80 $ as XMRC
-XMR2 r2 iref vss vss sg13_lv_nmos w=4u l=4u ng=4 $ 0.5 Iref into the vbpc diode
-XMR2C vbpc iref r2 vss sg13_lv_nmos w=80u l=4u ng=40 $ as XMRC, half
-XMR3 r3 iref vss vss sg13_lv_nmos w=4u l=4u ng=4 $ 0.5 Iref into the vbb diode
-XMR3C vbb iref r3 vss sg13_lv_nmos w=80u l=4u ng=40 $ as XMRC, half
+XMR rtop iref vss vss sg13_lv_nmos w=4u l=2u ng=4 $ 1 Iref, 1 um by 2 um fingers, 8 um2 for matching, longer fingers leak too much at ff_hot
+XMRC iref iref rtop vss sg13_lv_nmos w=80u l=2u ng=40 $ 20 times the lower W/L at the same length, 0.1 V on the lower drain in weak inversion
+XMR1 r1 iref vss vss sg13_lv_nmos w=4u l=2u ng=4 $ 1 Iref into the vbp stack
+XMR1C vbp iref r1 vss sg13_lv_nmos w=80u l=2u ng=40 $ as XMRC
+XMR2 r2 iref vss vss sg13_lv_nmos w=2u l=2u ng=2 $ 0.5 Iref into the vbpc diode
+XMR2C vbpc iref r2 vss sg13_lv_nmos w=40u l=2u ng=20 $ as XMRC, half
+XMR3 r3 iref vss vss sg13_lv_nmos w=2u l=2u ng=2 $ 0.5 Iref into the vbb diode
+XMR3C vbb iref r3 vss sg13_lv_nmos w=40u l=2u ng=20 $ as XMRC, half
 * PMOS source bias, wide-swing
 XMPB psrc vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=4 $ unit of the OTA sources and tail, 1 um fingers of 0.25 Iref
 XMPBC vbp vbpc psrc vdd sg13_lv_pmos w=4u l=0.5u ng=4 $ unit of the OTA PMOS cascodes

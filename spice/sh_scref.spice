@@ -33,12 +33,20 @@ XMT replica gate vdd vdd sg13_lv_pmos w=4u l=2u ng=4 $ ratio 1/4, large against 
 XMSC x vref source_d vdd sg13_lv_pmos w=32u l=1u ng=16 $ cascode, equal to its partner
 XMOC iref vref copy_d vdd sg13_lv_pmos w=32u l=1u ng=16 $ cascode, equal to its partner
 
-* Filter gate
-XCF1 gate vdd cap_cmim w=25.8u l=25.8u $ loop filter, 5 pF in all
-XCF2 gate vdd cap_cmim w=25.8u l=25.8u $ loop filter
-XCF3 gate vdd cap_cmim w=25.8u l=25.8u $ loop filter
-XCF4 gate vdd cap_cmim w=25.8u l=25.8u $ loop filter
-XCF5 gate vdd cap_cmim w=25.8u l=25.8u $ loop filter
+* Filter gate, proportional and integral
+* The switched capacitor between gate and the filter acts as a resistor of one period over
+* 2 pF, so the loop's zero follows the clock rate. It damps the loop at ss_cold 200 kS/s, where
+* the integral gain alone overshot a vref step by 29%. A bypass joins gate and the filter
+* during start-up, which the kick and the replica were tuned for.
+XCF1 filter vdd cap_cmim w=25.8u l=25.8u $ integral, 2.5 pF in all, 5 pF with the rest as in start-up
+XCF2 filter vdd cap_cmim w=25.8u l=25.8u $ integral
+XCF3 filter vdd cap_cmim w=18.2u l=18.2u $ integral
+XCS1 share vdd cap_cmim w=25.8u l=25.8u $ proportional, 2 pF in all
+XCS2 share vdd cap_cmim w=25.8u l=25.8u $ proportional
+XCG gate vdd cap_cmim w=18.2u l=18.2u $ 0.5 pF, smooths gate between shares
+XMZA gate clk_b share vdd sg13_lv_pmos w=0.3u l=0.13u $ shares with gate outside clk_b
+XMZB share clk_a filter vdd sg13_lv_pmos w=0.3u l=0.13u $ shares with the filter outside clk_a
+XMZS gate run_n filter vdd sg13_lv_pmos w=1u l=0.13u $ bypass during start-up
 
 * Bias the OTA tails
 * Long tails leak about 10 nA each at ff_hot with the bias near zero. At W/L 1/16 they leak
@@ -142,7 +150,13 @@ XMQ3 charge_m run bias vss sg13_lv_nmos w=0.3u l=0.13u $ stops after start-up, s
 XCQ charge vss cap_cmim w=5.1u l=5.1u $ 40 fF, settles ss_hot at 2 MS/s by period 20 without overshoot at 200 kS/s
 
 * Load routed nodes
+* The kick latch nodes carry their wire loads too. Without them the solver stopped with
+* timestep too small while the latch flipped at ss_cold.
 XCW1 x vss cparasitic c=5f
 XCW2 gate vss cparasitic c=5f
 XCW3 iref vss cparasitic c=5f
+XCW4 kick_run vss cparasitic c=5f
+XCW5 kick_done vss cparasitic c=5f
+XCW6 kick_p vss cparasitic c=2f
+XCW7 flag_p vss cparasitic c=2f
 .ends sh_scref

@@ -269,6 +269,19 @@ test bias-6.4 {step at period 71 is void} -body {
     void [trace late_step.dat $slow 1.6e-6 $slow_period 95 {} {0 0} {} 71] $fast_file
 } -match glob -result {void: Error: *steps the reference at period 71.0000, not at period 70}
 
+# Read the stepped current from the last ten periods of a longer run
+test bias-7.1 {slow step settles in a run of 115 periods} -body {
+    set slow_step [list [exponential 8.0] 0.05]
+    set file [trace long_step.dat $slow 1.6e-6 $slow_period 115 {} {0 0} $slow_step]
+    set result [figures $file $fast_file]
+    set stepped [expr {[average_stepped $slow $slow_step 105 115] / [average $slow 60 70] - 1}]
+    list [dict get $result status] [near [dict get $result step_200k_pct] [expr {100 * $stepped}] 0.001] \
+        [expr {[dict get $result step_overshoot_200k_pct] < 1}]
+} -result {ok ok 1}
+test bias-7.2 {same slow step is void when the run stops at period 95} -body {
+    void [trace short_step.dat $slow 1.6e-6 $slow_period 95 {} {0 0} [list [exponential 8.0] 0.05]] $fast_file
+} -match glob -result {void: Error: *periods 80 to 85 differ from the stepped current by *}
+
 # Void every broken input
 test bias-4.1 {missing file} -body {
     void $slow_file [file join $work absent.dat]
