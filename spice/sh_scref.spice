@@ -117,11 +117,12 @@ XMD4 kick_done enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR
 
 * Drain the replica once a period during start-up
 * The replica holds far less than x, so it follows the current within a period. It settles where
-* the pump takes the copy's charge, near 0.97 Iref at every corner.
+* the pump takes the copy's charge, near Iref. It aims 3% higher than in the first cut, since the
+* loop takes ten periods a time constant to close what is left at 2 MS/s and ss_hot.
 XMP1 pump clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ empties the pump cap
 XMP2 pump clk_a pump_m vss sg13_lv_nmos w=0.3u l=0.13u $ shares with the replica
 XMP3 pump_m run replica vss sg13_lv_nmos w=0.3u l=0.13u $ stops after start-up
-XCP pump vss cap_cmim w=20.9u l=20.9u $ 0.66 pF, sets the start-up current near 0.97 Iref
+XCP pump vss cap_cmim w=21.2u l=21.2u $ 0.68 pF, sets the start-up current near Iref
 XCRP replica vss cap_cmim w=12.6u l=12.6u $ 0.24 pF, keeps the replica below 0.7 V, so its copy stays saturated at 1.08 V
 
 * Count periods after the kick
