@@ -36,7 +36,7 @@ XMOC iref vref copy_d vdd sg13_lv_pmos w=32u l=1u ng=16 $ cascode, equal to its 
 * Filter gate, proportional and integral
 * The switched capacitor between gate and the filter acts as a resistor of one period over
 * 2 pF, so the loop's zero follows the clock rate. It damps the loop at ss_cold 200 kS/s, where
-* the integral gain alone overshot a vref step by 29%. A bypass joins gate and the filter
+* a plain integrator overshoots a vref step by about 29%. A bypass joins gate and the filter
 * during start-up, which the kick and the replica were tuned for.
 XCF1 filter vdd cap_cmim w=25.8u l=25.8u $ integral, 2.5 pF in all, 5 pF with the rest as in start-up
 XCF2 filter vdd cap_cmim w=25.8u l=25.8u $ integral
@@ -117,8 +117,8 @@ XMD4 kick_done enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR
 
 * Drain the replica once a period during start-up
 * The replica holds far less than x, so it follows the current within a period. It settles where
-* the pump takes the copy's charge, near Iref. It aims 3% higher than in the first cut, since the
-* loop takes ten periods a time constant to close what is left at 2 MS/s and ss_hot.
+* the pump takes the copy's charge, near Iref. It aims at Iref and not below, since the loop
+* takes about ten periods a time constant to close what is left at 2 MS/s and ss_hot.
 XMP1 pump clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ empties the pump cap
 XMP2 pump clk_a pump_m vss sg13_lv_nmos w=0.3u l=0.13u $ shares with the replica
 XMP3 pump_m run replica vss sg13_lv_nmos w=0.3u l=0.13u $ stops after start-up
