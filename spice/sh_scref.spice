@@ -5,6 +5,11 @@
 XMEP enable_n en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ logic
 XMEN enable_n en vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic
 
+* Decouple the reference input
+* Without it the 1 kohm source and the cascode and bridge gates form a stiff node, and the solver
+* stopped on vref at ss_hot. The time constant stays near 1 ns.
+XCV vref vss cap_cmim w=25.8u l=25.8u $ 1 pF
+
 * Switch Cref between x and ground
 XMSA x clk_a cref vss sg13_lv_nmos w=0.8u l=0.13u $ settles within clk_a at 2 MS/s ss_cold, about 0.6 nA off at ff_hot
 XMSB cref clk_b vss vss sg13_lv_nmos w=0.8u l=0.13u $ empties Cref within clk_b at 2 MS/s ss_cold
@@ -28,12 +33,20 @@ XMT replica gate vdd vdd sg13_lv_pmos w=4u l=2u ng=4 $ ratio 1/4, large against 
 XMSC x vref source_d vdd sg13_lv_pmos w=32u l=1u ng=16 $ cascode, equal to its partner
 XMOC iref vref copy_d vdd sg13_lv_pmos w=32u l=1u ng=16 $ cascode, equal to its partner
 
-* Filter gate
-XCF1 gate vdd cap_cmim w=25.8u l=25.8u $ loop filter, 5 pF in all
-XCF2 gate vdd cap_cmim w=25.8u l=25.8u $ loop filter
-XCF3 gate vdd cap_cmim w=25.8u l=25.8u $ loop filter
-XCF4 gate vdd cap_cmim w=25.8u l=25.8u $ loop filter
-XCF5 gate vdd cap_cmim w=25.8u l=25.8u $ loop filter
+* Filter gate, proportional and integral
+* The switched capacitor between gate and the filter acts as a resistor of one period over
+* 2 pF, so the loop's zero follows the clock rate. It damps the loop at ss_cold 200 kS/s, where
+* a plain integrator overshoots a vref step by about 29%. A bypass joins gate and the filter
+* during start-up, which the kick and the replica were tuned for.
+XCF1 filter vdd cap_cmim w=25.8u l=25.8u $ integral, 2.5 pF in all, 5 pF with the rest as in start-up
+XCF2 filter vdd cap_cmim w=25.8u l=25.8u $ integral
+XCF3 filter vdd cap_cmim w=18.2u l=18.2u $ integral
+XCS1 share vdd cap_cmim w=25.8u l=25.8u $ proportional, 2 pF in all
+XCS2 share vdd cap_cmim w=25.8u l=25.8u $ proportional
+XCG gate vdd cap_cmim w=18.2u l=18.2u $ 0.5 pF, smooths gate between shares
+XMZA gate clk_b share vdd sg13_lv_pmos w=0.3u l=0.13u $ shares with gate outside clk_b
+XMZB share clk_a filter vdd sg13_lv_pmos w=0.3u l=0.13u $ shares with the filter outside clk_a
+XMZS gate run_n filter vdd sg13_lv_pmos w=1u l=0.13u $ bypass during start-up
 
 * Bias the OTA tails
 * Long tails leak about 10 nA each at ff_hot with the bias near zero. At W/L 1/16 they leak
@@ -104,11 +117,12 @@ XMD4 kick_done enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR
 
 * Drain the replica once a period during start-up
 * The replica holds far less than x, so it follows the current within a period. It settles where
-* the pump takes the copy's charge, near 0.97 Iref at every corner.
+* the pump takes the copy's charge, near Iref. It aims at Iref and not below, since the loop
+* takes about ten periods a time constant to close what is left at 2 MS/s and ss_hot.
 XMP1 pump clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ empties the pump cap
 XMP2 pump clk_a pump_m vss sg13_lv_nmos w=0.3u l=0.13u $ shares with the replica
 XMP3 pump_m run replica vss sg13_lv_nmos w=0.3u l=0.13u $ stops after start-up
-XCP pump vss cap_cmim w=20.9u l=20.9u $ 0.66 pF, sets the start-up current near 0.97 Iref
+XCP pump vss cap_cmim w=21.2u l=21.2u $ 0.68 pF, sets the start-up current near Iref
 XCRP replica vss cap_cmim w=12.6u l=12.6u $ 0.24 pF, keeps the replica below 0.7 V, so its copy stays saturated at 1.08 V
 
 * Count periods after the kick
@@ -137,7 +151,13 @@ XMQ3 charge_m run bias vss sg13_lv_nmos w=0.3u l=0.13u $ stops after start-up, s
 XCQ charge vss cap_cmim w=5.1u l=5.1u $ 40 fF, settles ss_hot at 2 MS/s by period 20 without overshoot at 200 kS/s
 
 * Load routed nodes
+* The kick latch nodes carry their wire loads too. Without them the solver stopped with
+* timestep too small while the latch flipped at ss_cold.
 XCW1 x vss cparasitic c=5f
 XCW2 gate vss cparasitic c=5f
 XCW3 iref vss cparasitic c=5f
+XCW4 kick_run vss cparasitic c=5f
+XCW5 kick_done vss cparasitic c=5f
+XCW6 kick_p vss cparasitic c=2f
+XCW7 flag_p vss cparasitic c=2f
 .ends sh_scref
