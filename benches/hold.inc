@@ -22,9 +22,11 @@ vref vrefsrc 0 {reference_volts}
 rref vrefsrc vref 1k
 vocm vocm 0 {vdd/2}
 
-* reference with its clocks held still, Cref as its average 1/(f Cref), start-up handed over
+* reference with its clocks held still, start-up handed over
+* Cref and the filter's share capacitor, two units each, are represented by their averages 1/(f C).
 xref vdd 0 en 0 vdd vref iref sh_scref
 rcref xref.x 0 {1/(fs*2*cunit)}
+rshare xref.gate xref.filter {1/(fs*2*cunit)}
 lsense xref.x xref.held {dc_henry}
 ltimer xref.timer vdd {dc_henry}
 

@@ -5,6 +5,7 @@
 * common-mode loop, on a copy of the core built from its blocks and cut at vcmfb
 xrefc vdd 0 en 0 vdd vref irefc sh_scref
 rcrefc xrefc.x 0 {1/(fs*2*cunit)}
+rsharec xrefc.gate xrefc.filter {1/(fs*2*cunit)}
 lsensec xrefc.x xrefc.held {dc_henry}
 ltimerc xrefc.timer vdd {dc_henry}
 xbiasc vdd 0 en irefc cvbp cvbpc cvbnc cvbn cvbb cvfold sh_bias
