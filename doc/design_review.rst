@@ -118,3 +118,55 @@ that covers each finding in this project.
        does too.
      - scripts/bias_figures.tcl and its tests of a slow start-up in
        tests/bias_figures.test.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed at the typical corner from its netlists and from
+the logs of a clean-clone run. Each finding below was repaired and has the
+run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - The 1 GH DC path on vcmfb rang with the sense capacitors near 13 Hz,
+       so the common-mode loop gain crossed 0 dB at 11 Hz and
+       cmfb_pm_deg was read there (74.9 degrees at loop_2m and tt, where
+       the true crossover is at 11.9 MHz).
+     - The CMFB rows measured nothing
+     - Every DC path is an inductor of 1e15 H, which rings with 50 fF near
+       0.02 Hz, over two decades below the 10 Hz start of the sweep. A run
+       whose differential or common-mode loop gain crosses 0 dB falling
+       more than once is void.
+     - loop_200k and loop_2m at every corner. With 1 GH put back the run is
+       void.
+   * - R3.2
+     - At ss_cold the loop benches' operating point failed and ngspice fell
+       back to a transient one with the DC paths open, so the reference was
+       dead and the outputs sat at 37 mV. Four nodesets named nodes that
+       ngspice reported as missing.
+     - Six locked rows gave no value at ss_cold
+     - The small-signal benches set rshunt to 1 Tohm, turn the transient
+       fallback off, and name nodesets only on the reference's main nodes.
+       A run whose DC-path inductors carry voltage, or whose reference is
+       out of regulation, is void, as is one whose output common mode is
+       more than 10 mV from vocm.
+     - loop_200k and loop_2m at every corner, and the operating point of
+       five mismatch samples at tt.
+   * - R3.6
+     - The planted fault phi2_stuck_low voided the function run through its
+       gain check, which signoff counts as an error and not as a catch.
+     - The guard of DR7 was unproven
+     - A fitted gain outside 0.98 to 1.01 is held at the nearer bound and
+       the difference counts in the residual, so a dead output reads about
+       490 LSB.
+     - The fault fails function_tt with 485 LSB. tests/function_fit.test
+       covers a gain just inside and just outside each bound, a dead and an
+       inverted output.

@@ -116,6 +116,33 @@ Source of W/L 4 slowed the 2 MS/s loop
    A source of W/L 4 added 49 mV of OTA margin but halved the loop gain at
    ss_hot and ff_hot at 2 MS/s, in moderate inversion. W/L 8 adds 23 mV.
 
+Solver stalls reported on vref
+   ngspice stopped with a timestep near 1e-19 s at single instants: at
+   ss_hot on a clock edge in period 25, and after the first fix at ss_cold
+   while the kick latch flipped. The node that ngspice named, vref, never
+   moved. A 1 pF MIM now decouples vref (about 1 ns with the 1 kohm source)
+   and the kick latch nodes carry their wire loads, which cleared both. The
+   bias bench checks that each run reached its stop time before it writes
+   or measures anything, and prints an error line otherwise.
+
+Reference loop underdamped at ss_cold and 200 kS/s
+   A 5% step of vref overshot by 29% with the plain 5 pF integrator on the
+   source gate, because the loop gain per period rises as 1/UT squared in
+   the cold. The filter is now 2.5 pF of integral capacitance and a 2 pF
+   capacitor switched between gate and filter once a period, which adds a
+   zero that follows the clock rate. The step overshoot there is 5.3%.
+
+Matching sizes destabilised the reference OTA
+   Larger loads (6 um by 6 um) added a pole at the load node and an 18%
+   start-up overshoot, and wider bridges (2 um by 2 um) lowered the
+   degeneration and raised the loop gain to 0.30 a period, with a 46% step
+   overshoot. Both were left out, so the OTA keeps its offset.
+
+Long bias mirrors leaked at ff_hot
+   Mirror fingers of 1 um by 4 um cut the ff_hot current ratio to 8.79 by
+   their leakage at 200 kS/s. Fingers of 1 um by 2 um give 9.11 and halve
+   the mirrors' spread over mismatch, from about 9% to 4.5%.
+
 Clock generator and switches
 ----------------------------
 
