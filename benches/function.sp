@@ -27,7 +27,7 @@ xloadn vddload 0 clk voutn vreset sh_load
 
 .option method=gear reltol=1e-4
 .save v(voutp) v(voutn)
-.tran 1n {enable+(first+16)/fs+5n} 0 2n uic
+.tran 1n {enable+(first+16)/fs+5n} 0 {0.01/fs} uic
 
 * hand the timing to the control block
 .csparam period={1/fs}

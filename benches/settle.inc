@@ -29,7 +29,7 @@ xloadn vddload 0 clk voutn vreset sh_load
 
 .option method=gear reltol=1e-4
 .save v(voutp) v(voutn) i(vdd)
-.tran 1n {enable+(first+3.5)/fs+5n} 0 {0.004/fs} uic
+.tran 1n {enable+(first+3.5)/fs+5n} 0 {0.01/fs} uic
 
 * hand the timing to the control block
 .csparam minus_end={enable+(first+1)/fs}
