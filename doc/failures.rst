@@ -223,7 +223,10 @@ Offset voided the settling runs
 
 Settling bench too slow at 200 kS/s
    A fixed 2 ns maximum step made the 200 kS/s run take over five minutes of
-   CPU. The step is now 0.4% of the clock period.
+   CPU. The step is now 1% of the clock period in the settling and function
+   benches, which the clock edges' own steps outnumber. At 2 MS/s and tt
+   this took 14% off a settling run and 15% off a function run, and moved
+   their figures by under 2 uV.
 
 CMFB margin read at a resonance
    The 1 GH DC path on vcmfb rang with the 150 fF of sense capacitors near
