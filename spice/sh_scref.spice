@@ -92,7 +92,9 @@ XMTU timer enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ timer restarts
 * The flag ramps from zero each clk_b, so its peak follows the current.
 * A copy of the source feeds the kick cap, so while the cap shares with gate the copy returns
 * charge, and a step that lands high is pulled back in the same clk_a. The switches to gate
-* are PMOS because gate sits within 0.2 V of vdd at ff_hot.
+* are PMOS because gate sits within 0.2 V of vdd at ff_hot. The timer counts only after the
+* trip, so the hand-over always finds the kick stopped. A second switch gated by run_n once
+* stopped it too, but the node between the two then floated for good after the hand-over.
 XMF flag gate vdd vdd sg13_lv_pmos w=1u l=2u $ ratio 1/16
 XCFL flag vss cap_cmim w=2u l=2u $ 6 fF, sets the trip near Iref/5
 XMFH flag kick_run flag_p vdd sg13_lv_pmos w=0.3u l=1u $ holds the flag once tripped, long to keep the latch edge slow
@@ -103,8 +105,7 @@ XMKC kick gate vdd vdd sg13_lv_pmos w=32u l=2u ng=32 $ ratio 2, limits a late st
 XMK1 kick clk_b kick_e vss sg13_lv_nmos w=0.3u l=0.13u $ empties the kick cap
 XMK4 kick_e kick_run vss vss sg13_lv_nmos w=0.3u l=0.13u $ stops once tripped
 XMK2 kick clk_b kick_m vdd sg13_lv_pmos w=0.3u l=0.13u $ shares with gate outside clk_b
-XMK3 kick_m kick_done kick_g vdd sg13_lv_pmos w=0.3u l=0.13u $ stops once tripped
-XMK5 kick_g run_n gate vdd sg13_lv_pmos w=0.3u l=2u $ stops the kick at hand-over in any case, long for leakage into gate
+XMK3 kick_m kick_done gate vdd sg13_lv_pmos w=0.3u l=2u $ stops once tripped, long for leakage into gate
 XCK kick vss cap_cmim w=18.2u l=18.2u $ 0.5 pF, 6% of the gate voltage a step, reaches the flag within 10 periods
 XMN1 kick_p flag vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NOR
 XMN2 kick_run enable_n kick_p vdd sg13_lv_pmos w=0.3u l=0.13u $ NOR
@@ -118,7 +119,8 @@ XMD4 kick_done enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR
 * Drain the replica once a period during start-up
 * The replica holds far less than x, so it follows the current within a period. It settles where
 * the pump takes the copy's charge, near Iref. It aims at Iref and not below, since the loop
-* takes about ten periods a time constant to close what is left at 2 MS/s and ss_hot.
+* takes about ten periods a time constant to close what is left at 2 MS/s and ss_hot. The
+* start-up loop through the replica closes with a time constant of about five periods there.
 XMP1 pump clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ empties the pump cap
 XMP2 pump clk_a pump_m vss sg13_lv_nmos w=0.3u l=0.13u $ shares with the replica
 XMP3 pump_m run replica vss sg13_lv_nmos w=0.3u l=0.13u $ stops after start-up
@@ -127,11 +129,13 @@ XCRP replica vss cap_cmim w=12.6u l=12.6u $ 0.24 pF, keeps the replica below 0.7
 
 * Count periods after the kick
 * The count cap is charged from kick_done, so nothing is pumped while disabled. The timer steps
-* during clk_b, so the hand-over never meets the pump's share at the start of clk_a.
+* during clk_b, so the hand-over never meets the pump's share at the start of clk_a. A hand-over
+* 9 periods after the kick left the current 18% low at 2 MS/s and ss_hot, and 1.4% low at
+* period 30. After 19 periods the start-up loop has closed to within about 3%.
 XMZ1 count clk_b kick_done vdd sg13_lv_pmos w=0.3u l=0.13u $ charges the count cap
 XMZ2 count clk_b timer vss sg13_lv_nmos w=0.3u l=0.13u $ adds it to the timer
 XCZ1 count vss cap_cmim w=4u l=4u $ 25 fF, one step
-XCZ2 timer vss cap_cmim w=14.5u l=14.5u $ 0.32 pF, trips about 9 periods after the kick
+XCZ2 timer vss cap_cmim w=21.2u l=21.2u $ 0.68 pF, trips about 19 periods after the kick
 
 * Decide start-up from the timer
 XMR1 run_p timer vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NOR
@@ -160,4 +164,13 @@ XCW4 kick_run vss cparasitic c=5f
 XCW5 kick_done vss cparasitic c=5f
 XCW6 kick_p vss cparasitic c=2f
 XCW7 flag_p vss cparasitic c=2f
+
+* Load the switch stacks that float after the hand-over
+* Each of these nodes lies between a clocked switch and one that stays off after the hand-over,
+* so it floats for half of every period on its junctions alone.
+XCW8 pump_m vss cparasitic c=2f
+XCW9 charge_m vss cparasitic c=2f
+XCW10 flag_m vss cparasitic c=2f
+XCW11 kick_e vss cparasitic c=2f
+XCW12 kick_m vss cparasitic c=2f
 .ends sh_scref
