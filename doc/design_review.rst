@@ -160,6 +160,41 @@ run that shows it.
        more than 10 mV from vocm.
      - loop_200k and loop_2m at every corner, and the operating point of
        five mismatch samples at tt.
+   * - R3.3
+     - The bias bench stopped at ss_hot with "timestep too small" on vref at
+       126 us, and then printed a reference margin from measures over an
+       empty window.
+     - Five locked rows gave no value at ss_hot
+     - A 1 pF MIM decouples vref inside sh_scref (about 1 ns with the 1 kohm
+       source), and the kick latch nodes and the switch stacks that float
+       after the hand-over carry their wire loads. The bench checks that each
+       run reached its stop time before it writes or measures anything, and
+       prints an error line otherwise.
+     - The bias bench at every corner. The same stall still stops one
+       mismatch sample, which stands on the pending list.
+   * - R3.4
+     - The start-up handed over at 0.97 of the final current, so the
+       overshoot rows never disturbed the reference loop, and one trial at
+       ss_cold and 200 kS/s that handed over at half the current oscillated.
+     - The reference loop's stability was unshown
+     - The bias bench steps vref by 5% through its 1 kohm at period 70 and
+       prints the overshoot of the OTA supply current as a share of its step.
+       A plain integrator overshot by 29% at ss_cold and 200 kS/s, so the
+       filter now has a switched-capacitor zero that follows the clock rate.
+       The loop gain per period is given below the table.
+     - The project's rows ref_step_200k and ref_step_2m at every corner, and
+       their mismatch rows over five samples.
+   * - R3.5
+     - The core current spread about 12% sigma over five samples, from the
+       reference OTA's offset (X moved by -20 to +46 mV) and from the
+       weak-inversion bias mirrors. One sample overshot by 22% at start-up.
+     - Start-up overshoot and ratio margin under mismatch
+     - The bias mirrors have four times their area, which halves their
+       spread. The reference OTA keeps its offset, because larger loads and
+       wider bridges destabilised its loop, and the start-up still aims at
+       the nominal current.
+     - The project's mismatch rows of the bias bench. They are not met yet
+       and stand on the pending list with their best figures.
    * - R3.6
      - The planted fault phi2_stuck_low voided the function run through its
        gain check, which signoff counts as an error and not as a catch.
@@ -170,3 +205,29 @@ run that shows it.
      - The fault fails function_tt with 485 LSB. tests/function_fit.test
        covers a gain just inside and just outside each bound, a dead and an
        inverted output.
+
+Reference loop in clock periods
+-------------------------------
+
+Let x be the voltage on node X at the end of clk_a and u the level at which
+the source current would just balance Cref. Cref (2 pF) is emptied once a
+period and then shares its charge with the 3 pF hold capacitor, so
+x(k+1) = a x(k) + (1 - a) u(k) with a = 0.6. The OTA integrates its output
+current on the filter at the source gate, so u(k+1) = u(k) - g (x(k) - vref).
+The gain per period is g = gm_s Gm T^2 / (C Cref), where gm_s is the
+source's transconductance, C the filter capacitance (5 pF), T the clock
+period and Gm the degenerated OTA's transconductance (its degeneration
+factor is about 26 at every corner). The loop is critically damped at
+g = 0.10. The sample reaches the OTA half a period late, so g = 0.14 gives
+about 5% overshoot and g = 0.2 gives 25 to 30%.
+
+In weak inversion g does not depend on the clock rate and rises as 1/UT
+squared in the cold. At 2 MS/s the source is in moderate inversion and g
+falls to about 0.6 of its 200 kS/s value. From the operating points g is
+0.137 and 0.082 at tt (200 kS/s and 2 MS/s), 0.111 and 0.068 at ss_hot,
+0.104 and 0.061 at ff_hot, and about 0.23 and 0.14 at ss_cold. The worst
+corner for stability is therefore ss_cold at 200 kS/s, and the slowest is
+2 MS/s at ss_hot and ff_hot, with a time constant of about ten periods. No
+single integrator gain is both damped at ss_cold and fast enough at the slow
+corners, so the filter adds a zero near 1/(1.25 T) with a 2 pF capacitor
+switched once a period between the gate and the integral capacitor.

@@ -143,6 +143,30 @@ Long bias mirrors leaked at ff_hot
    their leakage at 200 kS/s. Fingers of 1 um by 2 um give 9.11 and halve
    the mirrors' spread over mismatch, from about 9% to 4.5%.
 
+Start-up handed over too early at 2 MS/s and ss_hot
+   The start-up loop through the replica closes with a time constant of
+   about five periods at 2 MS/s and ss_hot. The timer handed over 9 periods
+   after the kick, with the current still 18% low, and the main loop left
+   periods 30 to 40 1.4% from the final, so the bias run was void there. The
+   timer now trips about 19 periods after the kick (0.68 pF), which brings
+   periods 30 to 40 within 0.36%. A larger charge into the OTA tails fixed
+   ss_hot too but raised the 200 kS/s overshoot to 24% at ss_cold.
+
+Solver stall in a mismatch sample (open)
+   ngspice stops with "timestep too small", naming vref, at single instants
+   that move with any small change, mostly on a clock period boundary. In
+   the saved nodes the bridge chains of the reference OTA sit below both of
+   their ends, held only by devices far below threshold. A single bridge
+   device cleared the stall but cut the degeneration, and the step
+   overshoot rose to 44%, so it was not kept.
+
+Start-up aims at the nominal current under mismatch (open)
+   The reference OTA's offset, about 26 mV sigma at X, moves the final
+   current, but the replica's start-up target does not follow it. In the
+   samples the replica loop settles 7 to 11% from the final current, so the
+   200 kS/s start-up overshoots by up to 14.5%, and at 2 MS/s periods 30 to
+   40 sit 1.3 to 1.7% from the final in three samples.
+
 Clock generator and switches
 ----------------------------
 
