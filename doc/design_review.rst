@@ -158,8 +158,11 @@ run that shows it.
        A run whose DC-path inductors carry voltage, or whose reference is
        out of regulation, is void, as is one whose output common mode is
        more than 10 mV from vocm.
-     - loop_200k and loop_2m at every corner, and the operating point of
-       five mismatch samples at tt.
+     - loop_200k and loop_2m at every corner. The operating point converges
+       in five mismatch samples at tt too, but in two of them the output
+       common mode sits 11.3 and 12.5 mV from vocm, because the CMFB's
+       equilibrium carries the sinks' mismatch, so the 10 mV bound voids
+       them. The loop rows are not mismatch rows.
    * - R3.3
      - The bias bench stopped at ss_hot with "timestep too small" on vref at
        126 us, and then printed a reference margin from measures over an
