@@ -45,27 +45,46 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 | vinp, vinn | input | 0.8 Vpp differential, common mode 0.50 to 0.70 V |
 | voutp, voutn | output | held output, common mode vdd/2, into 1 pF per side |
 
-## Results at the typical corner
+## Results over the corners
 
-The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci/run` made on a fresh clone of this design, at the typical corner (1.2 V, 27 °C). They are schematic simulations with estimated wire loads, since no block is drawn yet. signoff/pending lists the rows that are not yet met at every corner.
+The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci/run` made on a fresh clone of commit a106838. Later commits change only documents, the pending list, the copies of the locked limits and the crossings configuration. Every figure is a schematic simulation with estimated wire loads, since no block is drawn yet. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C) and ff_hot (1.32 V, 85 °C). signoff/pending lists every row that is not met yet.
 
-| figure | value at tt | limit | bench | source |
+| figure | tt | worst of the four corners | limit | bench |
 |---|---|---|---|---|
-| largest held-sample residual at 2 MS/s | 0.0053 LSB | at most 1 LSB | function | schematic |
-| end-of-hold error after a full-scale step, 200 kS/s | 0.0002 mV | at most 0.5 mV | settle_200k | schematic |
-| end-of-hold error after a full-scale step, 1 MS/s | 0.0006 mV | at most 0.5 mV | settle_1m | schematic |
-| end-of-hold error after a full-scale step, 2 MS/s | 0.0041 mV | at most 0.5 mV | settle_2m | schematic |
-| OTA DC gain in hold, 200 kS/s bias | 70.6 dB | at least 55 dB | loop_200k | schematic |
-| OTA DC gain in hold, 2 MS/s bias | 69.4 dB | at least 55 dB | loop_2m | schematic |
-| loop phase margin in hold, 200 kS/s bias | 88.5° | at least 60° | loop_200k | schematic |
-| loop phase margin in hold, 2 MS/s bias | 88.4° | at least 60° | loop_2m | schematic |
-| CMFB phase margin in hold, 200 kS/s bias | 87.5° | at least 45° | loop_200k | schematic |
-| CMFB phase margin in hold, 2 MS/s bias | 74.9° | at least 45° | loop_2m | schematic |
-| input-referred hold noise at 85 °C, an estimate from .noise | 179 µV rms | at most 200 µV rms | noise | schematic |
-| supply power at 1 MS/s | 26.2 µW | at most 70 µW (stretch 40 µW) | settle_1m | schematic |
-| OTA supply current, 2 MS/s over 200 kS/s | 9.76 | 9 to 11 | bias | schematic |
-| bias current error 50 periods after enable, 200 kS/s / 2 MS/s | 0.002% / 0.011% | at most 5% | bias | schematic |
-| bias current overshoot after enable, 200 kS/s / 2 MS/s | 1.5% / 0.5% | at most 10% | bias | schematic |
+| largest held-sample residual at 2 MS/s | 0.0052 LSB | 0.085 LSB at ss_cold | at most 1 LSB | function |
+| end-of-hold error after a full-scale step, 200 kS/s | 0.0011 mV | 0.024 mV at ff_hot | at most 0.5 mV | settle_200k |
+| end-of-hold error after a full-scale step, 1 MS/s | 0.0008 mV | 0.0052 mV at ss_hot | at most 0.5 mV | settle_1m |
+| end-of-hold error after a full-scale step, 2 MS/s | 0.0042 mV | 0.031 mV at ss_hot | at most 0.5 mV | settle_2m |
+| OTA DC gain in hold, 200 kS/s bias | 70.6 dB | 59.5 dB at ff_hot | at least 55 dB | loop_200k |
+| OTA DC gain in hold, 2 MS/s bias | 69.4 dB | 63.7 dB at ss_hot | at least 55 dB | loop_2m |
+| loop phase margin in hold, 200 kS/s bias | 88.5° | 86.6° at ff_hot | at least 60° | loop_200k |
+| loop phase margin in hold, 2 MS/s bias | 88.4° | 88.1° at ff_hot | at least 60° | loop_2m |
+| CMFB phase margin in hold, 200 kS/s bias | 87.5° at 2.0 MHz | 84.7° at ff_hot | at least 45° | loop_200k |
+| CMFB phase margin in hold, 2 MS/s bias | 87.7° at 11.9 MHz | 84.6° at ss_cold | at least 45° | loop_2m |
+| input-referred hold noise at 85 °C, an estimate from .noise | 179 µV rms | 190 µV rms at ff_hot | at most 200 µV rms | noise |
+| supply power at 1 MS/s | 28.4 µW | bound at tt only | at most 70 µW (stretch 40 µW) | settle_1m |
+| OTA supply current, 2 MS/s over 200 kS/s | 9.79 | 9.12 at ff_hot | 9 to 11 | bias |
+| bias current error 50 periods after enable, 200 kS/s / 2 MS/s | 0.0004% / 0.0073% | 0.016% / 0.073% at ff_hot | at most 5% | bias |
+| bias current overshoot after enable, 200 kS/s / 2 MS/s | 4.3% / 1.1% | 6.7% / 2.6% at ff_hot | at most 10% | bias |
+| bias overshoot after a 5% step of vref, as a share of the step, 200 kS/s / 2 MS/s | 0.05% / 0.36% | 5.3% at ss_cold / 1.3% at ss_cold | at most 10% (the project's own rows) | bias |
+
+The OTA supply current at tt is 3.80 µA at 200 kS/s and 37.2 µA at 2 MS/s. The bias rows at ss_hot are met since the start-up hands over later (9.64 ratio, 0.071% error at 2 MS/s).
+
+### Over mismatch
+
+Five fixed-seed mismatch samples run at tt. The settling rows are met in every sample. Offset is not bound and is printed for information.
+
+| figure | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 |
+|---|---|---|---|---|---|
+| end-of-hold error at 2 MS/s (settle_2m) | 0.0095 mV | 0.0036 mV | 0.0031 mV | 0.0104 mV | 0.0054 mV |
+| output offset at 2 MS/s (settle_2m) | −2.89 mV | −3.93 mV | 1.31 mV | 1.72 mV | −1.44 mV |
+| bias bench | void | stopped | void | void | met, ratio 9.39 |
+
+The bias bench's mismatch rows are not met. In samples 1, 3 and 4 the 2 MS/s bias at periods 30 to 40 lies 1.29 to 1.67% from its final value, so the bench's 1% settling rule voids the run. The start-up aims at the nominal current, while the reference OTA's offset (about 26 mV sigma at node X) moves the final one. Sample 2 stops with "timestep too small" at 31 µs. These rows stand on the pending list.
+
+### Crossed corners
+
+`make crossings` runs each block's shortest bench once at seven corners beyond the locked four: slow and cold at 1.32 V, fast and hot at 1.08 V, fast and cold at both supplies, slow transistors with fast passives (cold and hot), and fast transistors with slow passives. doc/crossings.rst holds the last table, which names the commit of each run. 45 of its 56 cases pass. The bootstrapped switch's gate oxide exceeds vdd by up to 5% for about 0.2 ns at the on edge (at the locked corners too), and the reference's start-up overshoot (up to 16.6%) and ripple (up to 1.24%) miss their limits at the fast and cold crossings. These cases stand on the pending list.
 
 ## Using it
 
