@@ -92,8 +92,8 @@ You need ngspice, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-of
 
 | command | what it does |
 |---|---|
-| `make` | runs the function bench at the typical corner and prints its figures |
-| `make test` | runs the project's own tests, then `signoff run` on each configuration in signoff/ |
+| `make` | runs the function bench at the typical corner and prints its figures (about 5 minutes) |
+| `make test` | runs the project's own tests, then `signoff run` on each configuration in signoff/ (about 30 minutes on eight cores, 11,000 CPU-seconds) |
 | `make bench BENCH=settle_2m CORNER=ss_hot` | runs one sign-off bench at one corner |
 | `make block DECK=benches/blocks/clkgen.sp CORNER=ff_cold_low` | runs one bench of the crossings configuration at one of its corners |
 | `make crossings` | runs each block's shortest bench at the seven crossed corners and writes doc/crossings.rst (about 20 minutes on two cores) |
@@ -109,4 +109,4 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OP
 | scripts/ | the Tcl measurement scripts and the crossings runner |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
 | tests/ | tcltest files, their own inputs in cases/, and the planted faults |
-| doc/ | the design review table and the design failure notes |
+| doc/ | the design review table, the design failure notes and the crossings table |
