@@ -33,7 +33,10 @@ ltimer xref.timer vdd {dc_henry}
 * Start Newton from the live reference
 * Only its ports and main nodes are named, at values that follow from its function (x at vref,
 * the source and the tails conducting, start-up over), so a resized reference keeps them.
-.nodeset v(xref.x)={reference_volts} v(xref.held)={reference_volts} v(xref.gate)={vdd/2} v(xref.bias)={vdd/4} v(iref)={vdd/4}
+* The source gate sits 0.3 to 0.5 V below vdd and the OTA's tails one pair gate voltage below
+* vref. Once the tails carried Iref/64, Newton failed at ss_cold without these two, and at
+* ss_cold with bcs passives or ff_cold_high with either one alone.
+.nodeset v(xref.x)={reference_volts} v(xref.held)={reference_volts} v(xref.gate)={vdd-0.45} v(xref.bias)={vdd/4} v(iref)={vdd/4} v(xref.tail_x)={reference_volts-0.15} v(xref.tail_r)={reference_volts-0.15}
 .nodeset v(xref.flag)={vdd} v(xref.run)=0 v(xref.run_n)={vdd} v(xref.timer)={vdd}
 .nodeset v(inp)={vdd*0.75-incm} v(inn)={vdd*0.75-incm} v(ap)={vdd/2+edge} v(an)={vdd/2-edge}
 

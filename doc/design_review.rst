@@ -173,8 +173,9 @@ run that shows it.
        after the hand-over carry their wire loads. The bench checks that each
        run reached its stop time before it writes or measures anything, and
        prints an error line otherwise.
-     - The bias bench at every corner. The same stall still stops one
-       mismatch sample, which stands on the pending list.
+     - The bias bench at every corner. A like stall later stopped one
+       mismatch sample, at the OTA's bridge chains, whose inner nodes now
+       carry 1 fF wire loads each, and all five samples run to their end.
    * - R3.4
      - The start-up handed over at 0.97 of the final current, so the
        overshoot rows never disturbed the reference loop, and one trial at
@@ -193,11 +194,19 @@ run that shows it.
        weak-inversion bias mirrors. One sample overshot by 22% at start-up.
      - Start-up overshoot and ratio margin under mismatch
      - The bias mirrors have four times their area, which halves their
-       spread. The reference OTA keeps its offset, because larger loads and
-       wider bridges destabilised its loop, and the start-up still aims at
-       the nominal current.
-     - The project's mismatch rows of the bias bench. They are not met yet
-       and stand on the pending list with their best figures.
+       spread. The reference OTA's offset came from its degeneration, which
+       turns a mismatch of the tail or load currents into an input offset of
+       I Rb / 2 for each unit of current error, while the start-up ran the
+       OTA at a higher pumped current and so did not share it. The tails now
+       carry Iref/64 instead of Iref/16 through wider bridges, the tails and
+       loads are larger, the held sample is 0.3 pF so that the hand-over
+       reads no point of the replica's sawtooth, the pump is smaller, and the
+       replica copy is half the source. The sizes are in the failure notes.
+     - The project's mismatch rows of the bias bench and the locked row
+       startup_2m_mismatch, over five samples at tt. All are met: start-up
+       error at most 0.17%, start-up overshoot at most 4.8%, step overshoot
+       at most 1.1%, ratio 9.54 to 10.01, and periods 30 to 40 within 0.87%
+       of the final current at 2 MS/s.
    * - R3.6
      - The planted fault phi2_stuck_low voided the function run through its
        gain check, which signoff counts as an error and not as a catch.
@@ -220,17 +229,21 @@ current on the filter at the source gate, so u(k+1) = u(k) - g (x(k) - vref).
 The gain per period is g = gm_s Gm T^2 / (C Cref), where gm_s is the
 source's transconductance, C the filter capacitance (5 pF), T the clock
 period and Gm the degenerated OTA's transconductance (its degeneration
-factor is about 26 at every corner). The loop is critically damped at
+factor was about 26 in the first cut and is about 9 since R3.5). The loop is critically damped at
 g = 0.10. The sample reaches the OTA half a period late, so g = 0.14 gives
 about 5% overshoot and g = 0.2 gives 25 to 30%.
 
 In weak inversion g does not depend on the clock rate and rises as 1/UT
 squared in the cold. At 2 MS/s the source is in moderate inversion and g
-falls to about 0.6 of its 200 kS/s value. From the operating points g is
-0.137 and 0.082 at tt (200 kS/s and 2 MS/s), 0.111 and 0.068 at ss_hot,
-0.104 and 0.061 at ff_hot, and about 0.23 and 0.14 at ss_cold. The worst
-corner for stability is therefore ss_cold at 200 kS/s, and the slowest is
-2 MS/s at ss_hot and ff_hot, with a time constant of about ten periods. No
-single integrator gain is both damped at ss_cold and fast enough at the slow
-corners, so the filter adds a zero near 1/(1.25 T) with a 2 pF capacitor
-switched once a period between the gate and the integral capacitor.
+falls to about 0.6 of its 200 kS/s value. From the operating points of the
+first cut, g was 0.137 and 0.082 at tt (200 kS/s and 2 MS/s), 0.111 and 0.068
+at ss_hot, 0.104 and 0.061 at ff_hot, and about 0.23 and 0.14 at ss_cold. The
+OTA of R3.5 has 0.71 to 0.90 of that Gm, from a DC sweep of the OTA alone at
+each corner's tail current that is not one of the benches, so g is now about
+0.097 and 0.062 at tt, 0.089 and 0.056 at ss_hot, 0.090 and 0.041 at ff_hot,
+and 0.20 and 0.13 at ss_cold. The worst corner for stability is therefore
+ss_cold at 200 kS/s, and the slowest is 2 MS/s at ss_hot, ff_hot and tt, with
+a time constant of ten periods or more. No single integrator gain is both
+damped at ss_cold and fast enough at the slow corners, so the filter adds a
+zero near 1/(1.25 T) with a 2 pF capacitor switched once a period between the
+gate and the integral capacitor.

@@ -136,7 +136,8 @@ Matching sizes destabilised the reference OTA
    Larger loads (6 um by 6 um) added a pole at the load node and an 18%
    start-up overshoot, and wider bridges (2 um by 2 um) lowered the
    degeneration and raised the loop gain to 0.30 a period, with a 46% step
-   overshoot. Both were left out, so the OTA keeps its offset.
+   overshoot. Both were left out. The offset was later cut by a lower tail
+   current instead, in the note on the degeneration below.
 
 Long bias mirrors leaked at ff_hot
    Mirror fingers of 1 um by 4 um cut the ff_hot current ratio to 8.79 by
@@ -152,20 +153,60 @@ Start-up handed over too early at 2 MS/s and ss_hot
    periods 30 to 40 within 0.36%. A larger charge into the OTA tails fixed
    ss_hot too but raised the 200 kS/s overshoot to 24% at ss_cold.
 
-Solver stall in a mismatch sample (open)
-   ngspice stops with "timestep too small", naming vref, at single instants
-   that move with any small change, mostly on a clock period boundary. In
-   the saved nodes the bridge chains of the reference OTA sit below both of
+Solver stall in a mismatch sample
+   ngspice stopped with "timestep too small", naming vref, at single instants
+   that moved with any small change, mostly on a clock period boundary. In
+   the saved nodes the bridge chains of the reference OTA sat below both of
    their ends, held only by devices far below threshold. A single bridge
    device cleared the stall but cut the degeneration, and the step
-   overshoot rose to 44%, so it was not kept.
+   overshoot rose to 44%. Each inner bridge node now carries 1 fF of wire
+   load, and the sample that stopped at 181 us runs to its end.
 
-Start-up aims at the nominal current under mismatch (open)
-   The reference OTA's offset, about 26 mV sigma at X, moves the final
-   current, but the replica's start-up target does not follow it. In the
-   samples the replica loop settles 7 to 11% from the final current, so the
-   200 kS/s start-up overshoots by up to 14.5%, and at 2 MS/s periods 30 to
-   40 sit 1.3 to 1.7% from the final in three samples.
+Degeneration multiplied the OTA's current mismatch
+   The reference OTA's offset, about 26 mV sigma at X, moved the final
+   current by about 9% sigma, while the start-up's replica target stayed
+   near nominal. A 1 mV shift of one tail's threshold moved the final
+   current by 4.4% at 200 kS/s, as much as 18 mV at the input, because the
+   bridges carry the tails' difference and drop I Rb / 2 for each unit of
+   current error (I Rb is about 1.3 V). The loads act the same way. The
+   start-up runs the tails from the pump at a higher current, so it hardly
+   saw this offset. The tails now carry Iref/64 instead of Iref/16 through
+   bridges 2.75 times wider, and the tails (2 um by 32 um) and loads (2 um by
+   4 um) are larger. In a DC sweep of the OTA alone, which is not one of
+   the benches, the input-referred offset per mV of tail or load
+   threshold fell from 19 and 23 mV to about 7 and 9 mV, and the final
+   2 MS/s current of the reference into a diode now spreads over -2.4% to
+   +3.1% in five samples instead of -9.4% to +9.4%.
+
+Wider bridges raised the loop gain at ss_cold
+   The first change kept the OTA's Gm at tt with bridges 3.5 times wider,
+   but its Gm rose 22% at ss_cold and 200 kS/s, and a 5% step of vref
+   overshot by 26%. Bridges 2.75 times wider give 0.88 of the former Gm
+   there and 4.4% step overshoot in the bias bench, at the cost of a slower
+   2 MS/s loop at ss_hot and tt. The reference's block bench, which loads it
+   with a bare diode, reads periods 30 to 40 at 2 MS/s up to 1.04% from the
+   final current at ss_hot and in two mismatch samples, against 0.45% and
+   0.87% in the bias bench.
+
+Hand-over read a point of the replica's sawtooth
+   At the hand-over, sense still held the replica's level from the start of
+   clk_b, near the bottom of its sawtooth, and shared it with the 0.1 pF
+   held sample. The first sample then read 10 to 40 mV low, and the current
+   jumped 5 to 20% at 200 kS/s. Held is now 0.3 pF, four times sense.
+
+Pump charge set the OTA's Gm at the hand-over
+   With the tails at Iref/64, the former 40 fF pump fed them 3.4 times their
+   final current, so the OTA's Gm stood three times too high when the loop
+   was handed over, and the first error overshot by 38%. The pump is now
+   24 fF, about twice the final tail current.
+
+Replica target high at ff_hot
+   At ff_hot and 200 kS/s the start-up target lay 5% above the final
+   current, which the leakage of the small replica node would explain. The
+   replica copy is now half the source rather than a quarter, with 1.42 pF
+   of pump capacitance and 0.48 pF on the replica. The start-up overshoot
+   at ff_hot in the block bench fell from 10.4% to 5.9% with that change
+   alone, and the copy's mismatch falls by the square root of two.
 
 Clock generator and switches
 ----------------------------

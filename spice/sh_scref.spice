@@ -24,9 +24,9 @@ XCH3 x vss cap_cmim w=25.8u l=25.8u $ hold
 * Source and its copies
 XMS source_d gate vdd vdd sg13_lv_pmos w=16u l=2u ng=16 $ W/L 8 in 1 um fingers, 25 mV more OTA output room than W/L 16 at ff_hot
 XMO copy_d gate vdd vdd sg13_lv_pmos w=16u l=2u ng=16 $ ratio 1 to the source
-XMB bias_copy gate vdd vdd sg13_lv_pmos w=1u l=2u $ ratio 1/16, OTA tails in operation
+XMB bias_copy gate vdd vdd sg13_lv_pmos w=1u l=8u $ ratio 1/64, OTA tails in operation
 XMBC bias_copy run_n bias vss sg13_lv_nmos w=0.3u l=0.13u $ open during start-up, short for leakage
-XMT replica gate vdd vdd sg13_lv_pmos w=4u l=2u ng=4 $ ratio 1/4, large against the replica's leakage
+XMT replica gate vdd vdd sg13_lv_pmos w=8u l=2u ng=8 $ ratio 1/2, large against the replica's leakage at ff_hot 200 kS/s
 
 * Cascode the source and its output copy from vref
 * Both drains then sit at vref plus one gate voltage, and the steps on x no longer reach gate.
@@ -49,35 +49,40 @@ XMZB share clk_a filter vdd sg13_lv_pmos w=0.3u l=0.13u $ shares with the filter
 XMZS gate run_n filter vdd sg13_lv_pmos w=1u l=0.13u $ bypass during start-up
 
 * Bias the OTA tails
-* Long tails leak about 10 nA each at ff_hot with the bias near zero. At W/L 1/16 they leak
-* 0.6 nA, so the pumped charge, not leakage, sets the start-up slew at 200 kS/s.
-XMBD bias bias vss vss sg13_lv_nmos w=1u l=16u $ diode for both tails, W/L 1/16 for leakage
-XCB bias vss cap_cmim w=11.5u l=11.5u $ 0.2 pF, spreads each pumped charge, damps start-up at ss_cold 200 kS/s
-XMT1 tail_x bias vss vss sg13_lv_nmos w=1u l=16u $ tail, Iref/16, 20 mV above its saturation at ss_cold 2 MS/s
-XMT2 tail_r bias vss vss sg13_lv_nmos w=1u l=16u $ tail, Iref/16, 20 mV above its saturation at ss_cold 2 MS/s
+* The degeneration multiplies any mismatch of the tail or load currents into an input offset
+* of about I Rb / 2 per unit of current error, and that offset moves Iref. The tails therefore
+* carry Iref/64 with bridges 2.75 times wider than at Iref/16, which keeps most of the OTA's Gm and cuts
+* that product by four, and the tails and loads are long for matching. At W/L 1/16 the
+* tails leak 0.6 nA with the bias near zero, so the pumped charge sets the start-up slew.
+XMBD bias bias vss vss sg13_lv_nmos w=2u l=32u $ diode for both tails, same unit as the tails
+XMT1 tail_x bias vss vss sg13_lv_nmos w=2u l=32u $ tail, Iref/64, 64 um2 for 0.5 mV of Vt spread
+XMT2 tail_r bias vss vss sg13_lv_nmos w=2u l=32u $ tail, Iref/64, 64 um2 for 0.5 mV of Vt spread
 
 * Degenerate the NMOS pair with two bridges
 * Each bridge is four pair-length units in series, one gated by each input, so the
 * degeneration follows the pair current and is symmetric.
 XM1 load sense tail_x vss sg13_lv_nmos w=16u l=1u ng=16 $ input, weak inversion at 0.4 V
 XM2 gate vref tail_r vss sg13_lv_nmos w=16u l=1u ng=16 $ input, weak inversion at 0.4 V
-XMBR1 tail_x vref bridge_r1 vss sg13_lv_nmos w=1u l=1u $ bridge, W/L 1/64 of the pair
-XMBR2 bridge_r1 vref bridge_r2 vss sg13_lv_nmos w=1u l=1u $ bridge
-XMBR3 bridge_r2 vref bridge_r3 vss sg13_lv_nmos w=1u l=1u $ bridge
-XMBR4 bridge_r3 vref tail_r vss sg13_lv_nmos w=1u l=1u $ bridge
-XMBS1 tail_x sense bridge_s1 vss sg13_lv_nmos w=1u l=1u $ bridge, W/L 1/64 of the pair
-XMBS2 bridge_s1 sense bridge_s2 vss sg13_lv_nmos w=1u l=1u $ bridge
-XMBS3 bridge_s2 sense bridge_s3 vss sg13_lv_nmos w=1u l=1u $ bridge
-XMBS4 bridge_s3 sense tail_r vss sg13_lv_nmos w=1u l=1u $ bridge
-XML load load vdd vdd sg13_lv_pmos w=2u l=2u $ load, current density of the source
-XMG gate load vdd vdd sg13_lv_pmos w=2u l=2u $ load, current density of the source
+XMBR1 tail_x vref bridge_r1 vss sg13_lv_nmos w=2.75u l=1u $ bridge, W/L 1/23 of the pair, Gm 0.8 of that at Iref/16 for damping at ss_cold
+XMBR2 bridge_r1 vref bridge_r2 vss sg13_lv_nmos w=2.75u l=1u $ bridge
+XMBR3 bridge_r2 vref bridge_r3 vss sg13_lv_nmos w=2.75u l=1u $ bridge
+XMBR4 bridge_r3 vref tail_r vss sg13_lv_nmos w=2.75u l=1u $ bridge
+XMBS1 tail_x sense bridge_s1 vss sg13_lv_nmos w=2.75u l=1u $ bridge, W/L 1/23 of the pair, Gm 0.8 of that at Iref/16 for damping at ss_cold
+XMBS2 bridge_s1 sense bridge_s2 vss sg13_lv_nmos w=2.75u l=1u $ bridge
+XMBS3 bridge_s2 sense bridge_s3 vss sg13_lv_nmos w=2.75u l=1u $ bridge
+XMBS4 bridge_s3 sense tail_r vss sg13_lv_nmos w=2.75u l=1u $ bridge
+XML load load vdd vdd sg13_lv_pmos w=2u l=4u $ load, 8 um2 for matching, four times the area of the first cut
+XMG gate load vdd vdd sg13_lv_pmos w=2u l=4u $ load, equal to its partner
 
 * Show the OTA the end-of-clk_a level of x, or the replica during start-up
 * The two-step hold gives the OTA a flat level, so the sawtooth on x leaves no ripple on gate.
+* At the hand-over, sense still holds a point of the replica's sawtooth and shares it with
+* held. With 0.1 pF on held that first sample read up to 20 mV low and kicked the current
+* 5 to 10% high.
 XMHX x clk_a held vss sg13_lv_nmos w=0.3u l=0.13u $ samples x during clk_a, short for leakage
 XMHB held clk_b held_m vss sg13_lv_nmos w=0.3u l=0.13u $ passes the sample during clk_b
 XMHC held_m run_n sense vss sg13_lv_nmos w=0.3u l=0.13u $ open during start-up
-XCHD held vss cap_cmim w=8.2u l=8.2u $ 0.1 pF, twice the OTA gates
+XCHD held vss cap_cmim w=14.2u l=14.2u $ 0.3 pF, four times sense, so a replica level left on sense moves the first sample by a fifth
 XMRS sense run replica vss sg13_lv_nmos w=0.3u l=0.13u $ off in operation
 
 * Hold the loop dead while disabled
@@ -124,8 +129,8 @@ XMD4 kick_done enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR
 XMP1 pump clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ empties the pump cap
 XMP2 pump clk_a pump_m vss sg13_lv_nmos w=0.3u l=0.13u $ shares with the replica
 XMP3 pump_m run replica vss sg13_lv_nmos w=0.3u l=0.13u $ stops after start-up
-XCP pump vss cap_cmim w=21.2u l=21.2u $ 0.68 pF, sets the start-up current near Iref
-XCRP replica vss cap_cmim w=12.6u l=12.6u $ 0.24 pF, keeps the replica below 0.7 V, so its copy stays saturated at 1.08 V
+XCP pump vss cap_cmim w=30.75u l=30.75u $ 1.42 pF, start-up current within 7% of Iref, mostly below, since the hand-over kicks it up
+XCRP replica vss cap_cmim w=17.8u l=17.8u $ 0.48 pF, keeps the replica below 0.7 V, so its copy stays saturated at 1.08 V
 
 * Count periods after the kick
 * The count cap is charged from kick_done, so nothing is pumped while disabled. The timer steps
@@ -152,7 +157,7 @@ XMI4 run run_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic
 XMQ1 charge clk_b en vdd sg13_lv_pmos w=0.3u l=0.13u $ refills during clk_a
 XMQ2 charge clk_b charge_m vss sg13_lv_nmos w=0.3u l=0.13u $ dumps during clk_b
 XMQ3 charge_m run bias vss sg13_lv_nmos w=0.3u l=0.13u $ stops after start-up, short for leakage
-XCQ charge vss cap_cmim w=5.1u l=5.1u $ 40 fF, settles ss_hot at 2 MS/s by period 20 without overshoot at 200 kS/s
+XCQ charge vss cap_cmim w=4u l=4u $ 24 fF, about twice the final tail current, which keeps the OTA's Gm at the hand-over near its final value
 
 * Load routed nodes
 * The kick latch nodes carry their wire loads too. Without them the solver stopped with
@@ -173,4 +178,14 @@ XCW9 charge_m vss cparasitic c=2f
 XCW10 flag_m vss cparasitic c=2f
 XCW11 kick_e vss cparasitic c=2f
 XCW12 kick_m vss cparasitic c=2f
+
+* Load the bridge chains' inner nodes
+* Each lies between two devices far below threshold. With junctions alone, ngspice stopped
+* with timestep too small in a mismatch sample of the bias bench.
+XCW13 bridge_r1 vss cparasitic c=1f
+XCW14 bridge_r2 vss cparasitic c=1f
+XCW15 bridge_r3 vss cparasitic c=1f
+XCW16 bridge_s1 vss cparasitic c=1f
+XCW17 bridge_s2 vss cparasitic c=1f
+XCW18 bridge_s3 vss cparasitic c=1f
 .ends sh_scref
