@@ -208,6 +208,14 @@ Replica target high at ff_hot
    at ff_hot in the block bench fell from 10.4% to 5.9% with that change
    alone, and the copy's mismatch falls by the square root of two.
 
+Solver stall at ff_cold_low (open)
+   After the tail change, the reference's block bench stops with "timestep
+   too small" 3.4 us into the 2 MS/s run at ff_cold_low, during the kick.
+   Wire loads of 5 fF on the tail bias and 2 fF on each tail and on the load
+   node cleared it, but in the bias bench they moved the 2 MS/s settling of
+   one mismatch sample to 1.12% from its final value and stalled another,
+   so they were left out and the case stands on the pending list.
+
 Clock generator and switches
 ----------------------------
 

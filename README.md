@@ -47,14 +47,14 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 
 ## Results over the corners
 
-The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci/run` made on a fresh clone of commit a106838. Later commits change only documents, the pending list, the copies of the locked limits and the crossings configuration. Every figure is a schematic simulation with estimated wire loads, since no block is drawn yet. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C) and ff_hot (1.32 V, 85 °C). signoff/pending lists every row that is not met yet.
+The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci/run` made on a fresh clone of commit 1e858af. Later commits change only documents. Every figure is a schematic simulation with estimated wire loads, since no block is drawn yet. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C) and ff_hot (1.32 V, 85 °C). signoff/pending lists every row that is not met yet.
 
 | figure | tt | worst of the four corners | limit | bench |
 |---|---|---|---|---|
-| largest held-sample residual at 2 MS/s | 0.0052 LSB | 0.085 LSB at ss_cold | at most 1 LSB | function |
-| end-of-hold error after a full-scale step, 200 kS/s | 0.0011 mV | 0.024 mV at ff_hot | at most 0.5 mV | settle_200k |
-| end-of-hold error after a full-scale step, 1 MS/s | 0.0008 mV | 0.0052 mV at ss_hot | at most 0.5 mV | settle_1m |
-| end-of-hold error after a full-scale step, 2 MS/s | 0.0042 mV | 0.031 mV at ss_hot | at most 0.5 mV | settle_2m |
+| largest held-sample residual at 2 MS/s | 0.0061 LSB | 0.082 LSB at ss_cold | at most 1 LSB | function |
+| end-of-hold error after a full-scale step, 200 kS/s | 0.0008 mV | 0.021 mV at ff_hot | at most 0.5 mV | settle_200k |
+| end-of-hold error after a full-scale step, 1 MS/s | 0.0007 mV | 0.0051 mV at ss_hot | at most 0.5 mV | settle_1m |
+| end-of-hold error after a full-scale step, 2 MS/s | 0.0041 mV | 0.031 mV at ss_hot | at most 0.5 mV | settle_2m |
 | OTA DC gain in hold, 200 kS/s bias | 70.6 dB | 59.5 dB at ff_hot | at least 55 dB | loop_200k |
 | OTA DC gain in hold, 2 MS/s bias | 69.4 dB | 63.7 dB at ss_hot | at least 55 dB | loop_2m |
 | loop phase margin in hold, 200 kS/s bias | 88.5° | 86.6° at ff_hot | at least 60° | loop_200k |
@@ -62,29 +62,33 @@ The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci
 | CMFB phase margin in hold, 200 kS/s bias | 87.5° at 2.0 MHz | 84.7° at ff_hot | at least 45° | loop_200k |
 | CMFB phase margin in hold, 2 MS/s bias | 87.7° at 11.9 MHz | 84.6° at ss_cold | at least 45° | loop_2m |
 | input-referred hold noise at 85 °C, an estimate from .noise | 179 µV rms | 190 µV rms at ff_hot | at most 200 µV rms | noise |
-| supply power at 1 MS/s | 28.4 µW | bound at tt only | at most 70 µW (stretch 40 µW) | settle_1m |
-| OTA supply current, 2 MS/s over 200 kS/s | 9.79 | 9.12 at ff_hot | 9 to 11 | bias |
-| bias current error 50 periods after enable, 200 kS/s / 2 MS/s | 0.0004% / 0.0073% | 0.016% / 0.073% at ff_hot | at most 5% | bias |
-| bias current overshoot after enable, 200 kS/s / 2 MS/s | 4.3% / 1.1% | 6.7% / 2.6% at ff_hot | at most 10% | bias |
-| bias overshoot after a 5% step of vref, as a share of the step, 200 kS/s / 2 MS/s | 0.05% / 0.36% | 5.3% at ss_cold / 1.3% at ss_cold | at most 10% (the project's own rows) | bias |
+| supply power at 1 MS/s | 28.2 µW | bound at tt only | at most 70 µW (stretch 40 µW) | settle_1m |
+| OTA supply current, 2 MS/s over 200 kS/s | 9.81 | 9.10 at ff_hot | 9 to 11 | bias |
+| bias current error 50 periods after enable, 200 kS/s / 2 MS/s | 0.015% / 0.097% | 0.025% at ff_hot / 0.18% at ss_cold | at most 5% | bias |
+| bias current overshoot after enable, 200 kS/s / 2 MS/s | 2.6% / 1.3% | 7.4% at ss_cold / 4.6% at ss_hot | at most 10% | bias |
+| bias overshoot after a 5% step of vref, as a share of the step, 200 kS/s / 2 MS/s | 0.55% / 0.99% | 4.4% at ss_cold / 2.8% at ff_hot | at most 10% (the project's own rows) | bias |
 
-The OTA supply current at tt is 3.80 µA at 200 kS/s and 37.2 µA at 2 MS/s. The bias rows at ss_hot are met since the start-up hands over later (9.64 ratio, 0.071% error at 2 MS/s).
+The OTA supply current at tt is 3.79 µA at 200 kS/s and 37.1 µA at 2 MS/s.
 
 ### Over mismatch
 
-Five fixed-seed mismatch samples run at tt. The settling rows are met in every sample. Offset is not bound and is printed for information.
+Five fixed-seed mismatch samples run at tt. Every mismatch row is met in every sample. Offset is not bound and is printed for information.
 
 | figure | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 |
 |---|---|---|---|---|---|
-| end-of-hold error at 2 MS/s (settle_2m) | 0.0095 mV | 0.0036 mV | 0.0031 mV | 0.0104 mV | 0.0054 mV |
-| output offset at 2 MS/s (settle_2m) | −2.89 mV | −3.93 mV | 1.31 mV | 1.72 mV | −1.44 mV |
-| bias bench | void | stopped | void | void | met, ratio 9.39 |
+| end-of-hold error at 2 MS/s (settle_2m) | 0.0063 mV | 0.0030 mV | 0.0036 mV | 0.0057 mV | 0.0028 mV |
+| output offset at 2 MS/s (settle_2m) | 0.05 mV | 1.72 mV | −1.55 mV | 4.05 mV | 1.15 mV |
+| OTA supply current at 2 MS/s (bias) | 37.7 µA | 39.2 µA | 38.5 µA | 35.2 µA | 39.5 µA |
+| ratio of the 2 MS/s and 200 kS/s currents | 9.82 | 9.64 | 9.64 | 10.01 | 9.54 |
+| bias overshoot after enable, 200 kS/s / 2 MS/s | 2.5% / 1.0% | 1.4% / 0.03% | 2.2% / 0.40% | 4.8% / 3.8% | 1.7% / 0.49% |
+| bias error 50 periods after enable, 2 MS/s | 0.085% | 0.17% | 0.15% | 0.043% | 0.14% |
+| overshoot after a 5% vref step, 200 kS/s / 2 MS/s, share of the step | 0.30% / 0.75% | 0.48% / 0.91% | 0.55% / 0.95% | 0.28% / 0.70% | 0.70% / 1.1% |
 
-The bias bench's mismatch rows are not met. In samples 1, 3 and 4 the 2 MS/s bias at periods 30 to 40 lies 1.29 to 1.67% from its final value, so the bench's 1% settling rule voids the run. The start-up aims at the nominal current, while the reference OTA's offset (about 26 mV sigma at node X) moves the final one. Sample 2 stops with "timestep too small" at 31 µs. These rows stand on the pending list.
+The 2 MS/s OTA current spreads from −5.3% to +6.5% about its nominal 37.1 µA, against −15% to +14% in the first cut. The reference OTA's degeneration had turned the mismatch of its tails and loads into an offset of about 26 mV sigma at node X, which the start-up's target did not follow. Its tails now carry a quarter of their former current through wider bridges, with larger tails and loads, so the start-up lands near the final current in every sample. doc/failures.rst gives the sizes and doc/design_review.rst the review row R3.5.
 
 ### Crossed corners
 
-`make crossings` runs each block's shortest bench once at seven corners beyond the locked four: slow and cold at 1.32 V, fast and hot at 1.08 V, fast and cold at both supplies, slow transistors with fast passives (cold and hot), and fast transistors with slow passives. doc/crossings.rst holds the last table, which names the commit of each run. 45 of its 56 cases pass. The bootstrapped switch's gate oxide exceeds vdd by up to 5% for about 0.2 ns at the on edge (at the locked corners too), and the reference's start-up overshoot (up to 16.6%) and ripple (up to 1.24%) miss their limits at the fast and cold crossings. These cases stand on the pending list.
+`make crossings` runs each block's shortest bench once at seven corners beyond the locked four: slow and cold at 1.32 V, fast and hot at 1.08 V, fast and cold at both supplies, slow transistors with fast passives (cold and hot), and fast transistors with slow passives. doc/crossings.rst holds the last table, which names the commit of each run. 47 of its 56 cases pass. The reference, loop, noise and settling runs ran on the final netlists before they were committed, so the table marks them f295de2+changes. The bootstrapped switch's gate oxide exceeds vdd by up to 5% for about 0.2 ns at the on edge (at the locked corners too). The reference's ripple within a 200 kS/s period is 1.006% at ff_cold_high against 1%, and its block bench stops with "timestep too small" during the 2 MS/s kick at ff_cold_low. These cases stand on the pending list.
 
 ## Using it
 
@@ -93,7 +97,7 @@ You need ngspice, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-of
 | command | what it does |
 |---|---|
 | `make` | runs the function bench at the typical corner and prints its figures (about 5 minutes) |
-| `make test` | runs the project's own tests, then `signoff run` on each configuration in signoff/ (about 30 minutes on eight cores, 11,000 CPU-seconds) |
+| `make test` | runs the project's own tests, then `signoff run` on each configuration in signoff/ (about 32 minutes on eight cores, 10,900 CPU-seconds) |
 | `make bench BENCH=settle_2m CORNER=ss_hot` | runs one sign-off bench at one corner |
 | `make block DECK=benches/blocks/clkgen.sp CORNER=ff_cold_low` | runs one bench of the crossings configuration at one of its corners |
 | `make crossings` | runs each block's shortest bench at the seven crossed corners and writes doc/crossings.rst (about 20 minutes on two cores) |
