@@ -191,8 +191,11 @@ Wider bridges raised the loop gain at ss_cold
 Hand-over read a point of the replica's sawtooth
    At the hand-over, sense still held the replica's level from the start of
    clk_b, near the bottom of its sawtooth, and shared it with the 0.1 pF
-   held sample. The first sample then read 10 to 40 mV low, and the current
-   jumped 5 to 20% at 200 kS/s. Held is now 0.3 pF, four times sense.
+   held sample. The first sample then read 20 to 40 mV below x, and the
+   current jumped 5 to 20%. Held is now 0.3 pF, four times sense. A kick of
+   up to 8% remains at 2 MS/s and ss_hot in the bias bench, which a 1 pF
+   held did not reduce. Its cause is not found yet, and the start-up target
+   sits a little below Iref at most corners to leave room for it.
 
 Pump charge set the OTA's Gm at the hand-over
    With the tails at Iref/64, the former 40 fF pump fed them 3.4 times their

@@ -51,8 +51,9 @@ XMZS gate run_n filter vdd sg13_lv_pmos w=1u l=0.13u $ bypass during start-up
 * Bias the OTA tails
 * The degeneration multiplies any mismatch of the tail or load currents into an input offset
 * of about I Rb / 2 per unit of current error, and that offset moves Iref. The tails therefore
-* carry Iref/64 with bridges 2.75 times wider than at Iref/16, which keeps most of the OTA's Gm and cuts
-* that product by four, and the tails and loads are long for matching. At W/L 1/16 the
+* carry Iref/64 with bridges 2.75 times wider than at Iref/16, which keeps most of the OTA's Gm and
+* cuts the offset per unit of current error by nearly three, and the tails and loads are long for
+* matching. At W/L 1/16 the
 * tails leak 0.6 nA with the bias near zero, so the pumped charge sets the start-up slew.
 XMBD bias bias vss vss sg13_lv_nmos w=2u l=32u $ diode for both tails, same unit as the tails
 XMT1 tail_x bias vss vss sg13_lv_nmos w=2u l=32u $ tail, Iref/64, 64 um2 for 0.5 mV of Vt spread
@@ -63,11 +64,11 @@ XMT2 tail_r bias vss vss sg13_lv_nmos w=2u l=32u $ tail, Iref/64, 64 um2 for 0.5
 * degeneration follows the pair current and is symmetric.
 XM1 load sense tail_x vss sg13_lv_nmos w=16u l=1u ng=16 $ input, weak inversion at 0.4 V
 XM2 gate vref tail_r vss sg13_lv_nmos w=16u l=1u ng=16 $ input, weak inversion at 0.4 V
-XMBR1 tail_x vref bridge_r1 vss sg13_lv_nmos w=2.75u l=1u $ bridge, W/L 1/23 of the pair, Gm 0.8 of that at Iref/16 for damping at ss_cold
+XMBR1 tail_x vref bridge_r1 vss sg13_lv_nmos w=2.75u l=1u $ bridge, W/L 1/23 of the pair, Gm 0.7 to 0.9 of that at Iref/16 for damping at ss_cold
 XMBR2 bridge_r1 vref bridge_r2 vss sg13_lv_nmos w=2.75u l=1u $ bridge
 XMBR3 bridge_r2 vref bridge_r3 vss sg13_lv_nmos w=2.75u l=1u $ bridge
 XMBR4 bridge_r3 vref tail_r vss sg13_lv_nmos w=2.75u l=1u $ bridge
-XMBS1 tail_x sense bridge_s1 vss sg13_lv_nmos w=2.75u l=1u $ bridge, W/L 1/23 of the pair, Gm 0.8 of that at Iref/16 for damping at ss_cold
+XMBS1 tail_x sense bridge_s1 vss sg13_lv_nmos w=2.75u l=1u $ bridge, W/L 1/23 of the pair, Gm 0.7 to 0.9 of that at Iref/16 for damping at ss_cold
 XMBS2 bridge_s1 sense bridge_s2 vss sg13_lv_nmos w=2.75u l=1u $ bridge
 XMBS3 bridge_s2 sense bridge_s3 vss sg13_lv_nmos w=2.75u l=1u $ bridge
 XMBS4 bridge_s3 sense tail_r vss sg13_lv_nmos w=2.75u l=1u $ bridge
@@ -77,8 +78,8 @@ XMG gate load vdd vdd sg13_lv_pmos w=2u l=4u $ load, equal to its partner
 * Show the OTA the end-of-clk_a level of x, or the replica during start-up
 * The two-step hold gives the OTA a flat level, so the sawtooth on x leaves no ripple on gate.
 * At the hand-over, sense still holds a point of the replica's sawtooth and shares it with
-* held. With 0.1 pF on held that first sample read up to 20 mV low and kicked the current
-* 5 to 10% high.
+* held. With 0.1 pF on held that first sample read 20 to 40 mV below x and kicked the current
+* 5 to 20% high.
 XMHX x clk_a held vss sg13_lv_nmos w=0.3u l=0.13u $ samples x during clk_a, short for leakage
 XMHB held clk_b held_m vss sg13_lv_nmos w=0.3u l=0.13u $ passes the sample during clk_b
 XMHC held_m run_n sense vss sg13_lv_nmos w=0.3u l=0.13u $ open during start-up

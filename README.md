@@ -47,7 +47,7 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 
 ## Results over the corners
 
-The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci/run` made on a fresh clone of commit 1e858af. Later commits change only documents. Every figure is a schematic simulation with estimated wire loads, since no block is drawn yet. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C) and ff_hot (1.32 V, 85 °C). signoff/pending lists every row that is not met yet.
+The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci/run` made on a fresh clone of commit 1e858af. Later commits change only documents and comments in the netlists. Every figure is a schematic simulation with estimated wire loads, since no block is drawn yet. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C) and ff_hot (1.32 V, 85 °C). signoff/pending lists every row that is not met yet.
 
 | figure | tt | worst of the four corners | limit | bench |
 |---|---|---|---|---|
