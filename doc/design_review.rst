@@ -205,8 +205,9 @@ run that shows it.
      - The project's mismatch rows of the bias bench and the locked row
        startup_2m_mismatch, over five samples at tt. All are met: start-up
        error at most 0.17%, start-up overshoot at most 4.8%, step overshoot
-       at most 1.1%, ratio 9.54 to 10.01, and periods 30 to 40 within 0.87%
-       of the final current at 2 MS/s.
+       at most 1.1%, ratio 9.54 to 10.01 (signoff run), and periods 30 to
+       40 within 0.87% of the final current at 2 MS/s (from the currents that
+       a signoff sim run of the bias bench saved).
    * - R3.6
      - The planted fault phi2_stuck_low voided the function run through its
        gain check, which signoff counts as an error and not as a catch.
@@ -229,7 +230,8 @@ current on the filter at the source gate, so u(k+1) = u(k) - g (x(k) - vref).
 The gain per period is g = gm_s Gm T^2 / (C Cref), where gm_s is the
 source's transconductance, C the filter capacitance (5 pF), T the clock
 period and Gm the degenerated OTA's transconductance (its degeneration
-factor was about 26 in the first cut and is about 9 since R3.5). The loop is critically damped at
+factor was about 26 in the first cut and, from the DC sweep below, is
+about 9 since R3.5). The loop is critically damped at
 g = 0.10. The sample reaches the OTA half a period late, so g = 0.14 gives
 about 5% overshoot and g = 0.2 gives 25 to 30%.
 
