@@ -40,7 +40,14 @@ xcore vddcore 0 en iref inp inn outp outn vocm phi1 phi1b phi2 phi2b sh_core
 xloadp outp 0 cap_cmim w=25.8u l=25.8u
 xloadn outn 0 cap_cmim w=25.8u l=25.8u
 
-.option method=gear reltol=1e-4
+* Set the tolerances for a supply current
+* The bias figures are per cent of a current, so this bench alone runs the simulator's default
+* relative tolerance of 1e-3, which halves its run time against 1e-4. At that tolerance the
+* solver stopped with timestep too small on vref in two of nine runs. A 10 Tohm path from every
+* node to ground clears both. At 1 Tohm the leakage into gate and the filter, against the
+* reference OTA's Gm of a few nS, raised the 200 kS/s current by 0.26%, and at 100 Tohm one
+* of the two runs still stopped.
+.option method=gear reltol=1e-3 rshunt=1e13
 .save i(vcore) v(xref.gate) v(xref.tail_r)
 .tran {0.01/fs} {enable+stepped/fs} 0 {0.02/fs} uic
 

@@ -35,9 +35,11 @@ ltimer xref.timer vdd {dc_henry}
 * the source and the tails conducting, start-up over), so a resized reference keeps them.
 * The source gate sits 0.3 to 0.5 V below vdd and the OTA's tails one pair gate voltage below
 * vref. Once the tails carried Iref/64, Newton failed at ss_cold without these two, and at
-* ss_cold with bcs passives or ff_cold_high with either one alone.
+* ss_cold with bcs passives or ff_cold_high with either one alone. The start-up latch and the
+* inverted clk_b are named on both copies of the reference. Named on one copy only, they left
+* Newton failing at ss_cold, and left out, at ss_cold_high and ss_cold with bcs passives.
 .nodeset v(xref.x)={reference_volts} v(xref.held)={reference_volts} v(xref.gate)={vdd-0.45} v(xref.bias)={vdd/4} v(iref)={vdd/4} v(xref.tail_x)={reference_volts-0.15} v(xref.tail_r)={reference_volts-0.15}
-.nodeset v(xref.flag)={vdd} v(xref.run)=0 v(xref.run_n)={vdd} v(xref.timer)={vdd}
+.nodeset v(xref.flag)={vdd} v(xref.run)=0 v(xref.run_n)={vdd} v(xref.timer)={vdd} v(xref.latch_p)={vdd} v(xref.clock_b_n)=0
 .nodeset v(inp)={vdd*0.75-incm} v(inn)={vdd*0.75-incm} v(ap)={vdd/2+edge} v(an)={vdd/2-edge}
 
 * core in hold

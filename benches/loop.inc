@@ -41,7 +41,7 @@ lcinp cinp cdcinp {dc_henry}
 bccm cdccm 0 v=v(cvbn)+(v(cap)+v(can))/2-v(vocm)
 lccm csense cdccm {dc_henry}
 .nodeset v(xrefc.x)={reference_volts} v(xrefc.held)={reference_volts} v(xrefc.gate)={vdd-0.45} v(xrefc.bias)={vdd/4} v(irefc)={vdd/4} v(xrefc.tail_x)={reference_volts-0.15} v(xrefc.tail_r)={reference_volts-0.15}
-.nodeset v(xrefc.flag)={vdd} v(xrefc.run)=0 v(xrefc.run_n)={vdd} v(xrefc.timer)={vdd}
+.nodeset v(xrefc.flag)={vdd} v(xrefc.run)=0 v(xrefc.run_n)={vdd} v(xrefc.timer)={vdd} v(xrefc.latch_p)={vdd} v(xrefc.clock_b_n)=0
 .nodeset v(cinp)={vdd*0.75-incm} v(cinn)={vdd*0.75-incm} v(cap)={vdd/2} v(can)={vdd/2}
 
 .csparam supply_half={vdd/2}

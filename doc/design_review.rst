@@ -102,9 +102,16 @@ that covers each finding in this project.
      - The default reltol leaves about 0.8 mV of tolerance on an output node,
        above the 0.5 mV settling limit.
      - Costs CI time
-     - Every transient runs gear with reltol 1e-4, sets its maximum step from
-       the clock period and saves only what it measures. Whole-circuit
-       benches measure from period 30.
+     - Every transient that judges a voltage runs gear with reltol 1e-4,
+       sets its maximum step from the clock period and saves only what it
+       measures. Whole-circuit benches measure from period 30. The bias
+       bench judges only per-cent figures of a supply current and runs
+       reltol 1e-3 with a 10 Tohm path from every node to ground, which
+       halves its cost. Over the four corners and five mismatch samples its
+       figures at that setting lie within 0.12 percentage points of those
+       at reltol 1e-4 without the path, and the current ratio within 0.003
+       (signoff sim runs of the bias bench at both settings on the same
+       netlists).
      - Every deck under benches/, and the CI run's own time.
    * - R2.1
      - The bias bench took its final value from periods 60 to 70 only, so a
@@ -201,7 +208,9 @@ run that shows it.
        carry Iref/64 instead of Iref/16 through wider bridges, the tails and
        loads are larger, the held sample is 0.3 pF so that the hand-over
        reads no point of the replica's sawtooth, the pump is smaller, and the
-       replica copy is half the source. The sizes are in the failure notes.
+       replica copy is half the source. A latch on the timer makes the
+       hand-over happen once, where a slow threshold crossing had handed the
+       loop over, back and over again. The sizes are in the failure notes.
      - The project's mismatch rows of the bias bench and the locked row
        startup_2m_mismatch, over five samples at tt. All are met: start-up
        error at most 0.17%, start-up overshoot at most 4.8%, step overshoot

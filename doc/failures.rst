@@ -193,9 +193,8 @@ Hand-over read a point of the replica's sawtooth
    clk_b, near the bottom of its sawtooth, and shared it with the 0.1 pF
    held sample. The first sample then read 20 to 40 mV below x, and the
    current jumped 5 to 20%. Held is now 0.3 pF, four times sense. A kick of
-   up to 8% remains at 2 MS/s and ss_hot in the bias bench, which a 1 pF
-   held did not reduce. Its cause is not found yet, and the start-up target
-   sits a little below Iref at most corners to leave room for it.
+   up to 8% remained at 2 MS/s and ss_hot in the bias bench, which a 1 pF
+   held did not reduce. Its cause was the double hand-over in the next note.
 
 Pump charge set the OTA's Gm at the hand-over
    With the tails at Iref/64, the former 40 fF pump fed them 3.4 times their
@@ -211,13 +210,45 @@ Replica target high at ff_hot
    at ff_hot in the block bench fell from 10.4% to 5.9% with that change
    alone, and the copy's mismatch falls by the square root of two.
 
-Solver stall at ff_cold_low (open)
-   After the tail change, the reference's block bench stops with "timestep
+Solver stall at ff_cold_low
+   After the tail change, the reference's block bench stopped with "timestep
    too small" 3.4 us into the 2 MS/s run at ff_cold_low, during the kick.
    Wire loads of 5 fF on the tail bias and 2 fF on each tail and on the load
    node cleared it, but in the bias bench they moved the 2 MS/s settling of
    one mismatch sample to 1.12% from its final value and stalled another,
-   so they were left out and the case stands on the pending list.
+   so they were left out. A lower gmin did not clear it, and a maximum step
+   2.5 times smaller did, at a higher cost. The block bench now ties every
+   node to ground through 1 Tohm, as the loop benches do, and runs to its
+   end at every corner.
+
+Share switch feedthrough rippled the reference current
+   At ff_cold_high the reference current moved by 1.006% within a 200 kS/s
+   period, against the plan's 1%. The source sits in weak inversion there,
+   at about 38 per volt of gm over Id, and its gate stepped by 0.2 mV each
+   time the share switch opened or closed. A half-size dummy on gate,
+   driven from an inverted clk_b, now takes back the switch's charge. In
+   the reference's block bench the ripple is now 0.30% there and at most
+   0.34% over the locked and crossed corners. Two other fixes were tried
+   first. A 1 pF gate capacitor instead of 0.5 pF gave 0.70% but slowed the
+   2 MS/s loop at ss_hot to 1.56% from final in periods 30 to 40. A share
+   switch of half the width gave 0.60%, but at ss_cold and 2 MS/s it no
+   longer finished its share within a phase, and the vref step overshot by
+   9.1% of the step instead of 0.4%.
+
+Double hand-over from a slow timer
+   With the dummy in place, one mismatch sample of the bias bench kicked
+   the 2 MS/s current 16% high at the hand-over. The timer rises one step a
+   period and crossed the threshold of its NOR within a step, so run_raw
+   and run_n sat near mid-rail for half a period. Run fell, rose again in
+   the next clk_a, and fell once more half a period later. While run was
+   high again, sense read the replica, which the hand-over had left far
+   below vref. The committed design did the same at ss_hot, where run fell
+   at period 24.6, rose at 25.0 and fell at 25.5, which was the kick of up
+   to 8% seen there. Once run falls, a PMOS pair now lifts the timer to
+   vdd, so the hand-over happens once. Without the kick the start-up at
+   2 MS/s and ss_hot ended a few per cent low, and periods 30 to 40 lay
+   1.03% below the final current. The pump is now 1% larger, which gives
+   0.83% there.
 
 Clock generator and switches
 ----------------------------
@@ -320,3 +351,22 @@ Reference nodes left singular at ss_cold
    was then dead and the outputs sat at 37 mV. The small-signal benches now
    set rshunt to 1 Tohm, turn the transient fallback off, and void a run
    whose inductors carry voltage or whose reference is out of regulation.
+
+Bias bench over the CPU budget
+   Two clean-clone CI runs took 10,856 and 12,122 CPU-seconds against
+   12,000, and the nine bias runs were 55% of that, mostly in the steps at
+   the clock edges. A maximum step of 5% of the period instead of 2% made
+   the solver stop with timestep too small on vref at 161 us. Reltol 1e-3
+   halved the cost but stopped two of nine runs the same way. A 1 Tohm path
+   from every node to ground cleared both but raised the 200 kS/s current
+   by 0.26%, since the reference OTA's Gm of a few nS turns picoamperes on
+   its integrator into offset, and 100 Tohm left one run stopping. The bias
+   bench now runs reltol 1e-3 with a 10 Tohm path.
+
+Start-up nodes after the latch
+   The start-up latch and the inverted clk_b added two nodes to the
+   reference. Left out of the nodesets, the loop bench's operating point
+   failed at ss_cold_high and at ss_cold with bcs passives. Named on the
+   main copy of the reference only, it failed at ss_cold. Both copies now
+   name them, and the loop and noise benches converge at all eleven
+   corners.

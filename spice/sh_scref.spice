@@ -5,6 +5,10 @@
 XMEP enable_n en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ logic
 XMEN enable_n en vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic
 
+* Invert clk_b for the share switch's dummy
+XMCP clock_b_n clk_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ logic
+XMCN clock_b_n clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic
+
 * Decouple the reference input
 * Without it the 1 kohm source and the cascode and bridge gates form a stiff node, and the solver
 * stopped on vref at ss_hot. The time constant stays near 1 ns.
@@ -37,7 +41,9 @@ XMOC iref vref copy_d vdd sg13_lv_pmos w=32u l=1u ng=16 $ cascode, equal to its 
 * The switched capacitor between gate and the filter acts as a resistor of one period over
 * 2 pF, so the loop's zero follows the clock rate. It damps the loop at ss_cold 200 kS/s, where
 * a plain integrator overshoots a vref step by about 29%. A bypass joins gate and the filter
-* during start-up, which the kick and the replica were tuned for.
+* during start-up, which the kick and the replica were tuned for. The source is in weak
+* inversion at fast cold corners, where the share switch's feedthrough alone stepped gate by
+* 0.2 mV and rippled the current by 1%, so a half-size dummy on gate cancels it.
 XCF1 filter vdd cap_cmim w=25.8u l=25.8u $ integral, 2.5 pF in all, 5 pF with the rest as in start-up
 XCF2 filter vdd cap_cmim w=25.8u l=25.8u $ integral
 XCF3 filter vdd cap_cmim w=18.2u l=18.2u $ integral
@@ -45,6 +51,7 @@ XCS1 share vdd cap_cmim w=25.8u l=25.8u $ proportional, 2 pF in all
 XCS2 share vdd cap_cmim w=25.8u l=25.8u $ proportional
 XCG gate vdd cap_cmim w=18.2u l=18.2u $ 0.5 pF, smooths gate between shares
 XMZA gate clk_b share vdd sg13_lv_pmos w=0.3u l=0.13u $ shares with gate outside clk_b
+XMZD gate clock_b_n gate vdd sg13_lv_pmos w=0.15u l=0.13u $ dummy, half of XMZA, takes back its channel and overlap charge
 XMZB share clk_a filter vdd sg13_lv_pmos w=0.3u l=0.13u $ shares with the filter outside clk_a
 XMZS gate run_n filter vdd sg13_lv_pmos w=1u l=0.13u $ bypass during start-up
 
@@ -124,13 +131,14 @@ XMD4 kick_done enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR
 
 * Drain the replica once a period during start-up
 * The replica holds far less than x, so it follows the current within a period. It settles where
-* the pump takes the copy's charge, near Iref. It aims at Iref and not below, since the loop
-* takes about ten periods a time constant to close what is left at 2 MS/s and ss_hot. The
-* start-up loop through the replica closes with a time constant of about five periods there.
+* the pump takes the copy's charge, near Iref. At 2 MS/s and ss_hot the start-up loop through
+* the replica closes with a time constant of about five periods and ends a few per cent low, and
+* the main loop takes about ten periods a time constant to close the rest, so the pump is sized
+* for the least shortfall there against the overshoot at ff_hot and 200 kS/s.
 XMP1 pump clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ empties the pump cap
 XMP2 pump clk_a pump_m vss sg13_lv_nmos w=0.3u l=0.13u $ shares with the replica
 XMP3 pump_m run replica vss sg13_lv_nmos w=0.3u l=0.13u $ stops after start-up
-XCP pump vss cap_cmim w=30.75u l=30.75u $ 1.42 pF, start-up current within 7% of Iref, mostly below, since the hand-over kicks it up
+XCP pump vss cap_cmim w=30.9u l=30.9u $ 1.44 pF, brings periods 30 to 40 at 2 MS/s and ss_hot within 0.83% of final
 XCRP replica vss cap_cmim w=17.8u l=17.8u $ 0.48 pF, keeps the replica below 0.7 V, so its copy stays saturated at 1.08 V
 
 * Count periods after the kick
@@ -152,6 +160,14 @@ XMI1 run_n run_raw vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ sharpens the slow timer
 XMI2 run_n run_raw vss vss sg13_lv_nmos w=0.3u l=0.13u $ sharpens the slow timer edge
 XMI3 run run_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ logic
 XMI4 run run_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic
+
+* Latch the hand-over
+* The timer crosses the NOR's threshold within a step, and near it run_raw and run_n sat at
+* mid-rail for up to half a period. Run then rose again for one clk_a and the start-up took
+* the loop back, which kicked the current up to 16% high. Once run falls, this pair lifts the
+* timer to vdd.
+XMRL1 timer run latch_p vdd sg13_lv_pmos w=0.3u l=1u $ lifts the timer once run falls, long for leakage before
+XMRL2 latch_p enable_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ releases the latch while disabled
 
 * Feed the OTA tails a small charge a period during start-up
 * The charge lands at the start of clk_b, when the replica still shows its end-of-clk_a level.

@@ -88,7 +88,7 @@ The 2 MS/s OTA current spreads from −5.3% to +6.5% about its nominal 37.1 µA,
 
 ### Crossed corners
 
-`make crossings` runs each block's shortest bench once at seven corners beyond the locked four: slow and cold at 1.32 V, fast and hot at 1.08 V, fast and cold at both supplies, slow transistors with fast passives (cold and hot), and fast transistors with slow passives. doc/crossings.rst holds the last table, which names the commit of each run. 47 of its 56 cases pass. The reference, loop, noise and settling runs ran on the final netlists before they were committed, so the table marks them f295de2+changes. The bootstrapped switch's gate oxide exceeds vdd by up to 5% for about 0.2 ns at the on edge (at the locked corners too). The reference's ripple within a 200 kS/s period is 1.006% at ff_cold_high against 1%, and its block bench stops with "timestep too small" during the 2 MS/s kick at ff_cold_low. These cases stand on the pending list.
+`make crossings` runs each block's shortest bench once at seven corners beyond the locked four: slow and cold at 1.32 V, fast and hot at 1.08 V, fast and cold at both supplies, slow transistors with fast passives (cold and hot), and fast transistors with slow passives. doc/crossings.rst holds the last table, which names the commit of each run. 49 of its 56 cases pass. The reference, loop, noise and settling runs ran on the final netlists before they were committed, so the table marks them 1152e71+changes. The seven failures are the bootstrapped switch's gate oxide, which exceeds vdd by up to 5% for about 0.2 ns at the on edge (at the locked corners too). This case stands on the pending list.
 
 ## Using it
 
