@@ -183,6 +183,8 @@ run that shows it.
      - The bias bench at every corner. A like stall later stopped one
        mismatch sample, at the OTA's bridge chains, whose inner nodes now
        carry 1 fF wire loads each, and all five samples run to their end.
+       Since the bias bench runs reltol 1e-3, a 10 Tohm path from every
+       node to ground keeps two runs that stalled the same way going.
    * - R3.4
      - The start-up handed over at 0.97 of the final current, so the
        overshoot rows never disturbed the reference loop, and one trial at
@@ -213,10 +215,10 @@ run that shows it.
        loop over, back and over again. The sizes are in the failure notes.
      - The project's mismatch rows of the bias bench and the locked row
        startup_2m_mismatch, over five samples at tt. All are met: start-up
-       error at most 0.17%, start-up overshoot at most 4.8%, step overshoot
-       at most 1.1%, ratio 9.54 to 10.01 (signoff run), and periods 30 to
-       40 within 0.87% of the final current at 2 MS/s (from the currents that
-       a signoff sim run of the bias bench saved).
+       error at most 0.18%, start-up overshoot at most 5.3%, step overshoot
+       at most 1.2%, ratio 9.64 to 9.95 (signoff run of f4a87c2), and
+       periods 30 to 40 within 0.86% of the final current at 2 MS/s (from
+       the currents that the same run saved).
    * - R3.6
      - The planted fault phi2_stuck_low voided the function run through its
        gain check, which signoff counts as an error and not as a catch.

@@ -217,9 +217,10 @@ Solver stall at ff_cold_low
    node cleared it, but in the bias bench they moved the 2 MS/s settling of
    one mismatch sample to 1.12% from its final value and stalled another,
    so they were left out. A lower gmin did not clear it, and a maximum step
-   2.5 times smaller did, at a higher cost. The block bench now ties every
-   node to ground through 1 Tohm, as the loop benches do, and runs to its
-   end at every corner.
+   2.5 times smaller or a path of 1 to 100 Tohm from every node to ground
+   did. The block bench now carries the 100 Tohm path, which moves no
+   figure, and runs to its end at every corner. With the latch and the
+   dummy below it also runs there without the path.
 
 Share switch feedthrough rippled the reference current
    At ff_cold_high the reference current moved by 1.006% within a 200 kS/s
@@ -227,8 +228,8 @@ Share switch feedthrough rippled the reference current
    at about 38 per volt of gm over Id, and its gate stepped by 0.2 mV each
    time the share switch opened or closed. A half-size dummy on gate,
    driven from an inverted clk_b, now takes back the switch's charge. In
-   the reference's block bench the ripple is now 0.30% there and at most
-   0.34% over the locked and crossed corners. Two other fixes were tried
+   the reference's block bench the ripple is now 0.24% there and at most
+   0.29% over the locked and crossed corners. Two other fixes were tried
    first. A 1 pF gate capacitor instead of 0.5 pF gave 0.70% but slowed the
    2 MS/s loop at ss_hot to 1.56% from final in periods 30 to 40. A share
    switch of half the width gave 0.60%, but at ss_cold and 2 MS/s it no
@@ -361,7 +362,8 @@ Bias bench over the CPU budget
    from every node to ground cleared both but raised the 200 kS/s current
    by 0.26%, since the reference OTA's Gm of a few nS turns picoamperes on
    its integrator into offset, and 100 Tohm left one run stopping. The bias
-   bench now runs reltol 1e-3 with a 10 Tohm path.
+   bench now runs reltol 1e-3 with a 10 Tohm path. The next clean-clone CI
+   run took 8,877 CPU-seconds, 3,550 of them in the nine bias runs.
 
 Start-up nodes after the latch
    The start-up latch and the inverted clk_b added two nodes to the

@@ -26,7 +26,7 @@ XMD iref_diode iref_diode vss vss sg13_lv_nmos w=4u l=1u
 * Tie every node to ground through 100 Tohm
 * At ff_cold_low the solver once stopped with timestep too small during the kick at 2 MS/s,
 * and this path cleared it. At 1 Tohm the leakage into gate and the filter, against the OTA's
-* Gm of a few nS, raised the 200 kS/s current by 0.26%. At 100 Tohm the figures do not move.
+* Gm of a few nS, raised the 200 kS/s current by 0.25%. At 100 Tohm the figures do not move.
 .option rshunt=1e14
 
 .control
