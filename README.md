@@ -97,7 +97,7 @@ You need ngspice, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-of
 | command | what it does |
 |---|---|
 | `make` | runs the function bench at the typical corner and prints its figures (about 5 minutes) |
-| `make test` | runs the project's own tests, then `signoff run` on each configuration in signoff/ (26 minutes on eight cores and 8,900 CPU-seconds in the last clean-clone run) |
+| `make test` | runs the project's own tests, then `signoff run` on each configuration in signoff/ (22 to 26 minutes on eight cores and 7,800 to 8,900 CPU-seconds in the last two clean-clone runs) |
 | `make bench BENCH=settle_2m CORNER=ss_hot` | runs one sign-off bench at one corner |
 | `make block DECK=benches/blocks/clkgen.sp CORNER=ff_cold_low` | runs one bench of the crossings configuration at one of its corners |
 | `make crossings` | runs each block's shortest bench at the seven crossed corners and writes doc/crossings.rst (about 20 minutes on two cores) |
