@@ -249,7 +249,7 @@ Double hand-over from a slow timer
    vdd, so the hand-over happens once. Without the kick the start-up at
    2 MS/s and ss_hot ended a few per cent low, and periods 30 to 40 lay
    1.03% below the final current. The pump is now 1% larger, which gives
-   0.83% there.
+   0.83% there at reltol 1e-4 and 0.88% in the CI run of the bias bench.
 
 Clock generator and switches
 ----------------------------

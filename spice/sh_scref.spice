@@ -138,7 +138,7 @@ XMD4 kick_done enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR
 XMP1 pump clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ empties the pump cap
 XMP2 pump clk_a pump_m vss sg13_lv_nmos w=0.3u l=0.13u $ shares with the replica
 XMP3 pump_m run replica vss sg13_lv_nmos w=0.3u l=0.13u $ stops after start-up
-XCP pump vss cap_cmim w=30.9u l=30.9u $ 1.44 pF, brings periods 30 to 40 at 2 MS/s and ss_hot within 0.83% of final
+XCP pump vss cap_cmim w=30.9u l=30.9u $ 1.44 pF, brings periods 30 to 40 at 2 MS/s and ss_hot within 0.9% of final
 XCRP replica vss cap_cmim w=17.8u l=17.8u $ 0.48 pF, keeps the replica below 0.7 V, so its copy stays saturated at 1.08 V
 
 * Count periods after the kick
