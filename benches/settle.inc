@@ -35,8 +35,8 @@ xloadn vddload 0 clk voutn vreset sh_load
 .csparam minus_end={enable+(first+1)/fs}
 .csparam plus_end={enable+(first+2)/fs}
 .csparam long_end={enable+(first+3.5)/fs}
-.csparam power_from={enable+(first-10)/fs}
-.csparam power_to={enable+first/fs}
+.csparam power_from={enable+first/fs}
+.csparam power_to={enable+(first+2)/fs}
 .csparam input_step={fullscale}
 .csparam supply_volts={vdd}
 
@@ -45,6 +45,8 @@ run
 let difference = v(voutp) - v(voutn)
 
 * held outputs and supply
+* The supply is averaged over the two sampled periods, a full-scale step each, since the
+* start-up may still move the bias before period 30 and the clock stops after period 31.
 meas tran held_minus find difference at=$&minus_end
 meas tran held_plus find difference at=$&plus_end
 meas tran held_long find difference at=$&long_end

@@ -38,6 +38,21 @@ Hold noise over the limit at ff_hot
    capacitor is now 0.6 pF, which gives 190 uV there, and settling at 2 MS/s
    still has a wide margin.
 
+Self-cascode mirrors lost the current ratio at ff_hot
+   The current ratio was 9.10 at ff_hot against 9.81 at tt. A DC operating
+   point of the core and reference with Cref represented by its average,
+   swept over the clock rate in a scratch deck, gave a core current of 26.2
+   Iref at 200 kS/s and 23.6 Iref at 2 MS/s there. The vbp branch carried
+   14% more than the diode at 200 kS/s. The lower devices, 1 um by 2 um
+   fingers, had only 71 mV on their drains at 85 C, about 2.3 UT, so the
+   upper devices' drain voltages reached the currents. In the diode the
+   upper device has its own gate voltage of 16 mV as its drain voltage,
+   while in the vbp branch it has 1.1 V. Upper devices of 1 um and 0.5 um
+   length, with four and eight times the W/L, left the lower drain near
+   78 mV. The lower devices are now 1 um by 16 um fingers, which put 0.17 V
+   on their drains at ff_hot and 200 kS/s. The scratch deck then gives 23.4
+   and 22.9 Iref, and the bias bench a ratio of 9.89 at ff_hot.
+
 Reference and start-up
 ----------------------
 

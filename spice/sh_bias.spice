@@ -4,16 +4,19 @@
 XMEP enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ minimum logic
 XMEN enb en vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
 * reference diode and its mirrors, each a self-cascode stack
-* The upper device holds the lower one's drain near 0.1 V in every branch, so the
-* ratios hold over the 0.5 V spread of the branch voltages at both clock rates.
-XMR rtop iref vss vss sg13_lv_nmos w=4u l=2u ng=4 $ 1 Iref, 1 um by 2 um fingers, 8 um2 for matching, longer fingers leak too much at ff_hot
-XMRC iref iref rtop vss sg13_lv_nmos w=80u l=2u ng=40 $ 20 times the lower W/L at the same length, 0.1 V on the lower drain in weak inversion
-XMR1 r1 iref vss vss sg13_lv_nmos w=4u l=2u ng=4 $ 1 Iref into the vbp stack
-XMR1C vbp iref r1 vss sg13_lv_nmos w=80u l=2u ng=40 $ as XMRC
-XMR2 r2 iref vss vss sg13_lv_nmos w=2u l=2u ng=2 $ 0.5 Iref into the vbpc diode
-XMR2C vbpc iref r2 vss sg13_lv_nmos w=40u l=2u ng=20 $ as XMRC, half
-XMR3 r3 iref vss vss sg13_lv_nmos w=2u l=2u ng=2 $ 0.5 Iref into the vbb diode
-XMR3C vbb iref r3 vss sg13_lv_nmos w=40u l=2u ng=20 $ as XMRC, half
+* The upper device holds the lower one's drain well above 4 UT in every branch, so the
+* ratios hold over the spread of the branch voltages at both clock rates. With 1 um by
+* 2 um lower fingers the lower drain sat at 71 mV at ff_hot and 200 kS/s, where the diode's
+* upper device has only its own gate voltage across it, and the vbp branch carried 14% more
+* than the diode.
+XMR rtop iref vss vss sg13_lv_nmos w=2u l=16u ng=2 $ 1 Iref, two 1 um by 16 um fingers, 0.17 V on the drain at ff_hot and 200 kS/s
+XMRC iref iref rtop vss sg13_lv_nmos w=80u l=2u ng=8 $ 320 times the lower W/L, 10 um fingers since no ratio rests on them
+XMR1 r1 iref vss vss sg13_lv_nmos w=2u l=16u ng=2 $ 1 Iref into the vbp stack
+XMR1C vbp iref r1 vss sg13_lv_nmos w=80u l=2u ng=8 $ as XMRC
+XMR2 r2 iref vss vss sg13_lv_nmos w=1u l=16u $ 0.5 Iref into the vbpc diode, one unit finger
+XMR2C vbpc iref r2 vss sg13_lv_nmos w=40u l=2u ng=4 $ as XMRC, half
+XMR3 r3 iref vss vss sg13_lv_nmos w=1u l=16u $ 0.5 Iref into the vbb diode, one unit finger
+XMR3C vbb iref r3 vss sg13_lv_nmos w=40u l=2u ng=4 $ as XMRC, half
 * PMOS source bias, wide-swing
 XMPB psrc vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=4 $ unit of the OTA sources and tail, 1 um fingers of 0.25 Iref
 XMPBC vbp vbpc psrc vdd sg13_lv_pmos w=4u l=0.5u ng=4 $ unit of the OTA PMOS cascodes
