@@ -40,6 +40,13 @@ xcore vddcore 0 en iref inp inn outp outn vocm phi1 phi1b phi2 phi2b sh_core
 xloadp outp 0 cap_cmim w=25.8u l=25.8u
 xloadn outn 0 cap_cmim w=25.8u l=25.8u
 
+* Probe Cref at the corner
+* Two units of the reference's kit capacitor, bench-only, charged to vnominal before enable. The
+* post script takes Cref from their charge.
+vprobe probe 0 pwl(0 0 300n 0 700n {vnominal})
+xprobe1 probe 0 cap_cmim w=25.8u l=25.8u
+xprobe2 probe 0 cap_cmim w=25.8u l=25.8u
+
 * Set the tolerances for a supply current
 * The bias figures are per cent of a current, so this bench alone runs the simulator's default
 * relative tolerance of 1e-3, which halves its run time against 1e-4. At that tolerance the
@@ -48,7 +55,7 @@ xloadn outn 0 cap_cmim w=25.8u l=25.8u
 * reference OTA's Gm of a few nS, raised the 200 kS/s current by 0.26%, and at 100 Tohm one
 * of the two runs still stopped.
 .option method=gear reltol=1e-3 rshunt=1e13
-.save i(vcore) v(xref.gate) v(xref.tail_r)
+.save i(vcore) v(xref.gate) v(xref.tail_r) v(xref.run) v(xref.timer) i(vprobe)
 .tran {0.01/fs} {enable+stepped/fs} 0 {0.02/fs} uic
 
 * Hand the timing to the control block
@@ -56,6 +63,7 @@ xloadn outn 0 cap_cmim w=25.8u l=25.8u
 .csparam fast_rate={fast}
 .csparam enable_time={enable}
 .csparam supply_volts={vdd}
+.csparam reference_volts={vnominal}
 .csparam last_period={periods}
 .csparam stop_period={stepped}
 .csparam stop_period_fast={stepped_fast}
@@ -69,6 +77,7 @@ set slow = $&slow_rate
 set fast = $&fast_rate
 set enable = $&enable_time
 set supply = $&supply_volts
+set nominal = $&reference_volts
 set span = $&last_period
 set stop_slow = $&stop_period
 set stop_fast = $&stop_period_fast
@@ -95,12 +104,17 @@ foreach rate $slow $fast
     quit 1
   end
 
-  * Write the supply current with its timing
+  * Write the supply current with its timing, the hand-over and the Cref probe
   let current = -i(vcore)
   let period = 0*time + 1/$rate
   let enable = 0*time + $enable
   let step = 0*time + $enable + $span/$rate
-  wrdata bias_{$tag}.txt current period enable step
+  let run = v(xref.run)
+  let timer = v(xref.timer)
+  let supply = 0*time + $supply
+  let probe = -i(vprobe)
+  let reference = 0*time + $nominal
+  wrdata bias_{$tag}.txt current period enable step run timer supply probe reference
 
   * Measure the reference OTA output margin, 0.1 V short of either end of its range
   let window_start = $enable + ($span - 10)/$rate
