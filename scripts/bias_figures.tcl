@@ -13,12 +13,32 @@ set step_settle_limit 10.0
 set last_period 70
 set step_periods 25
 
+# Name the hand-over checks: the latest hand-over period, and the timer's end within 50 mV of the supply
+set latest_handover 30
+set timer_tolerance 0.05
+
+# Name the ripple's windows: twentieth-period averages in periods 60 to 70, less those with clock edges
+# The core current also carries the OTA's switching charge. Phi2 falls and phi1 rises just after
+# each period starts, and phi1 falls and phi2 rises just after its middle, so windows 0 and 10
+# hold every edge. At tt these two windows raised the ripple from 0.15% to 0.37% at 200 kS/s and
+# from 0.07% to 0.19% at 2 MS/s. The replica's sawtooth, with the timer held at ground, peaks in
+# windows 3 to 4 and 15 to 16.
+set ripple_windows 20
+set ripple_edges {0 10}
+set ripple_first 60
+set ripple_last 70
+
+# Name the scale's bound: the core draws 22.5 Iref (OTA 16.5, two boosters 2.5, bias branches 3.5)
+set core_ratio 22.5
+set scale_low 0.9
+set scale_high 1.1
+
 # Read column files
 source [file join [file dirname [info script]] columns.tcl]
 
 # Load one file and check that it spans the start-up and the step
 proc load {name} {
-    set table [read_columns $name {time current period enable step}]
+    set table [read_columns $name {time current period enable step run timer supply probe reference}]
     set times [dict get $table time]
     if {[llength $times] < 2} {error "$name holds [llength $times] samples"}
     set period [constant $table period]
@@ -50,7 +70,72 @@ proc load {name} {
         set previous_current $current
     }
     return [dict create name $name times $times currents [dict get $table current] areas $areas \
-        period $period enable $enable last $last]
+        period $period enable $enable last $last runs [dict get $table run] timers [dict get $table timer] \
+        supply [constant $table supply] probes [dict get $table probe] reference [constant $table reference]]
+}
+
+# Find the hand-over, the first fall of run through half the supply after it rose, in periods after enable
+proc handover {trace} {
+    set name [dict get $trace name]
+    set enable [dict get $trace enable]
+    set half [expr {[dict get $trace supply] / 2}]
+    set risen 0
+    set previous_time {}
+    foreach time [dict get $trace times] level [dict get $trace runs] {
+        if {$time >= $enable} {
+            if {!$risen} {
+                set risen [expr {$level >= $half}]
+            } elseif {$level < $half} {
+                # Interpolate the crossing inside the step
+                set crossing [expr {$previous_time + ($time - $previous_time) * ($previous_level - $half) / ($previous_level - $level)}]
+                return [expr {($crossing - $enable) / [dict get $trace period]}]
+            }
+        }
+        set previous_time $time
+        set previous_level $level
+    }
+    if {!$risen} {error "$name: run never rises through half the supply after enable, so the start-up never begins"}
+    error "$name: run never falls through half the supply, so the start-up never hands over to the main loop"
+}
+
+# Take Cref from the probe's charge up to enable
+# The probe's current is flat along its ramp and zero outside it, and the first point after each
+# corner already holds the new value, so each step's end current times its length is exact.
+# Trapezoids smear half a step at each corner, 0.6% of the charge at 200 kS/s.
+proc capacitance {trace} {
+    set name [dict get $trace name]
+    set enable [dict get $trace enable]
+    set charge 0.0
+    set previous_time [lindex [dict get $trace times] 0]
+    foreach time [dict get $trace times] current [dict get $trace probes] {
+        if {$time > $enable} break
+        set charge [expr {$charge + ($time - $previous_time) * $current}]
+        set previous_time $time
+    }
+    set reference [dict get $trace reference]
+    if {!($reference > 0)} {error "$name has reference $reference V, not a positive one"}
+    set capacitance [expr {$charge / $reference}]
+    if {!($capacitance > 0)} {error [format "%s: the probe took %.4g C, not a positive charge" $name $charge]}
+    return $capacitance
+}
+
+# Take the worst spread of window averages within one period, in periods first to last
+proc ripple {trace first last} {
+    set enable [dict get $trace enable]
+    set period [dict get $trace period]
+    set width [expr {$period / $::ripple_windows}]
+    set worst 0.0
+    for {set index $first} {$index < $last} {incr index} {
+        set averages {}
+        for {set window 0} {$window < $::ripple_windows} {incr window} {
+            if {$window in $::ripple_edges} continue
+            set start [expr {$enable + $index * $period + $window * $width}]
+            set end [expr {$start + $width}]
+            lappend averages [expr {([area_at $trace $end] - [area_at $trace $start]) / $width}]
+        }
+        set worst [expr {max($worst, [tcl::mathfunc::max {*}$averages] - [tcl::mathfunc::min {*}$averages])}]
+    }
+    return $worst
 }
 
 # Integrate the current up to one instant
@@ -80,8 +165,22 @@ proc average {trace first last} {
 # Reduce one file to its final current, error and overshoot
 proc reduce {name} {
     set trace [load $name]
+
+    # Check the hand-over and the timer's end
+    set handover [handover $trace]
+    if {$handover > $::latest_handover} {
+        error [format "%s hands over at period %.2f, after period %d" $name $handover $::latest_handover]
+    }
+    set supply [dict get $trace supply]
+    set timer [lindex [dict get $trace timers] end]
+    if {abs($timer - $supply) > $::timer_tolerance} {
+        error [format "%s ends with the timer at %.4f V, not within %g V of the supply at %.4f V" \
+            $name $timer $::timer_tolerance $supply]
+    }
+
     set final [average $trace 60 70]
     if {!($final > 0)} {error [format "%s has final current %.4g A, not a positive one" $name $final]}
+
 
     # Check that the current has settled
     set early [expr {100 * abs([average $trace 30 40] - $final) / $final}]
@@ -131,8 +230,21 @@ proc reduce {name} {
         set largest [expr {max($largest, [average $trace $index [expr {$index + 1}]])}]
     }
     set step_overshoot [expr {100 * ($largest - $stepped) / $size}]
+
+    # Bound the final current against 22.5 f Cref vref at the corner's capacitance
+    set capacitance [capacitance $trace]
+    set expected [expr {$::core_ratio * $capacitance * [dict get $trace reference] / [dict get $trace period]}]
+    set scale [expr {$final / $expected}]
+    if {!($scale >= $::scale_low && $scale <= $::scale_high)} {
+        error [format "%s: the final current is %.4f times 22.5 f Cref vref with Cref %.4g F, not %g to %g times" \
+            $name $scale $capacitance $::scale_low $::scale_high]
+    }
+
+    # Measure the in-period ripple
+    set ripple [expr {100 * [ripple $trace $::ripple_first $::ripple_last] / $final}]
     return [dict create final $final error $error overshoot $overshoot \
-        step $size_pct step_overshoot $step_overshoot stepped $stepped]
+        step $size_pct step_overshoot $step_overshoot stepped $stepped \
+        handover $handover ripple $ripple scale $scale]
 }
 
 # Reduce both files and print the figures
@@ -150,9 +262,18 @@ proc main {argv} {
     puts [format "step_overshoot_2m_pct = %.4f" [dict get $fast step_overshoot]]
     puts [format "step_200k_pct = %.4f" [dict get $slow step]]
     puts [format "step_2m_pct = %.4f" [dict get $fast step]]
+    puts [format "handover_200k_periods = %.3f" [dict get $slow handover]]
+    puts [format "handover_2m_periods = %.3f" [dict get $fast handover]]
+    puts [format "ripple_200k_pct = %.4f" [dict get $slow ripple]]
+    puts [format "ripple_2m_pct = %.4f" [dict get $fast ripple]]
+    puts [format "scale_200k = %.4f" [dict get $slow scale]]
+    puts [format "scale_2m = %.4f" [dict get $fast scale]]
 }
 
-if {[catch {main $argv} message]} {
-    puts "Error: $message"
-    exit 1
+# Run when started as a script, and only define the procedures when sourced
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts "Error: $message"
+        exit 1
+    }
 }

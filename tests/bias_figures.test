@@ -79,11 +79,14 @@ proc trace {name response final period {span 95} {knots {}} {gap {0 0}} {step {}
     if {$step eq ""} {set step $::step_default}
     lassign $step stepping size
     set enable [expr {2.5 * $period}]
-    set text [format "%-16s%-16s%-16s%-16s%-16s\n" " time" current period enable step]
+    set text [format "%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s\n" \
+        " time" current period enable step run timer supply probe reference]
+    # Size the probe so that 22.5 f Cref vref is the nominal final current
+    set probe [expr {abs($final) / 22.5}]
     set phases {}
     # Place 150 points a period, crowded at its start and off its edges
     for {set index 0} {$index < 150} {incr index} {lappend phases [expr {(($index + 0.37) / 150) ** 1.5}]}
-    set points {-2.5 -1.0 0.0}
+    set points {-2.5 -2.0 -1.0 0.0}
     for {set index 0} {$index < ceil($span)} {incr index} {
         foreach phase $phases {
             set u [expr {$index + $phase}]
@@ -96,8 +99,13 @@ proc trace {name response final period {span 95} {knots {}} {gap {0 0}} {step {}
     foreach u [lsort -real -unique $points] {
         set current [expr {$u > 0 ? [evaluate [lindex $response 0] $u] : 0.0}]
         if {$u > 70} {set current [expr {$current + $size * [evaluate [lindex $stepping 0] [expr {$u - 70}]]}]}
-        append text [format " %.8e  %.8e  %.8e  %.8e  %.8e \n" [expr {$enable + $u * $period}] \
-            [expr {$final * $current}] $period $enable [expr {$enable + $step_at * $period}]]
+        # Hand over at period 21.5, and charge the probe from period -2 to period -1
+        set run [expr {$u > 0 && $u <= 21.5 ? 1.2 : 0.0}]
+        set timer [expr {$u > 21.5 ? 1.2 : 0.0}]
+        set charging [expr {$u > -2.0 && $u <= -1.0 ? $probe : 0.0}]
+        append text [format " %.8e  %.8e  %.8e  %.8e  %.8e  %.8e  %.8e  %.8e  %.8e  %.8e \n" \
+            [expr {$enable + $u * $period}] [expr {$final * $current}] $period $enable \
+            [expr {$enable + $step_at * $period}] $run $timer 1.2 $charging 0.4]
     }
     return [write $name $text]
 }
@@ -281,6 +289,70 @@ test bias-7.1 {slow step settles in a run of 115 periods} -body {
 test bias-7.2 {same slow step is void when the run stops at period 95} -body {
     void [trace short_step.dat $slow 1.6e-6 $slow_period 95 {} {0 0} [list [exponential 8.0] 0.05]] $fast_file
 } -match glob -result {void: Error: *periods 80 to 85 differ from the stepped current by *}
+
+# Read the committed cases, which tests/cases/bias/make_cases.tcl writes
+set cases [file join $root tests cases bias]
+set normal_slow [file join $cases normal_200k.txt]
+set normal_fast [file join $cases normal_2m.txt]
+set normal [figures $normal_slow $normal_fast]
+
+test bias-8.1 {clean cases run clean} {
+    dict get $normal status
+} ok
+test bias-8.2 {hand-over is the first fall of run through half the supply} {
+    list [near [dict get $normal handover_200k_periods] 21.5 0.001] [near [dict get $normal handover_2m_periods] 22.5 0.001]
+} {ok ok}
+test bias-8.3 {clock-edge spikes leave no ripple} {
+    list [near [dict get $normal ripple_200k_pct] 0 0.0001] [near [dict get $normal ripple_2m_pct] 0 0.0001]
+} {ok ok}
+test bias-8.4 {scale is the final current over 22.5 f Cref vref} {
+    list [near [dict get $normal scale_200k] 1.03 0.0001] [near [dict get $normal scale_2m] 1.02 0.0001]
+} {ok ok}
+
+# Void a missing or late hand-over, and a timer short of the supply
+test bias-8.5 {run that never hands over is void} -body {
+    void [file join $cases never_hands_over_200k.txt] $normal_fast
+} -match glob -result {void: Error: *never_hands_over_200k.txt: run never falls through half the supply, so the start-up never hands over to the main loop}
+test bias-8.6 {hand-over at period 31 is void} -body {
+    void $normal_slow [file join $cases late_handover_2m.txt]
+} -match glob -result {void: Error: *late_handover_2m.txt hands over at period 31.00, after period 30}
+test bias-8.7 {timer that ends 80 mV short of the supply is void} -body {
+    void [file join $cases timer_short_200k.txt] $normal_fast
+} -match glob -result {void: Error: *timer_short_200k.txt ends with the timer at 1.1200 V, not within 0.05 V of the supply at 1.2000 V}
+
+# Measure a sawtooth of 3% that rises through each period, beside the edge spikes
+# Windows 1 to 19 without window 10 span 18 twentieths of the sawtooth, so the spread is 2.7%.
+set rippled [figures $normal_slow [file join $cases ripple_2m.txt]]
+test bias-9.1 {ripple above 1% does not void the run} {
+    dict get $rippled status
+} ok
+test bias-9.2 {sawtooth of 3% gives a ripple of 2.7%} {
+    near [dict get $rippled ripple_2m_pct] 2.7 0.005
+} ok
+test bias-9.3 {ripple leaves the other rate alone} {
+    near [dict get $rippled ripple_200k_pct] 0 0.0001
+} ok
+
+# Void a final current far from 22.5 f Cref vref
+test bias-10.1 {final current 15% above 22.5 f Cref vref is void} -body {
+    void [file join $cases scale_high_200k.txt] $normal_fast
+} -match glob -result {void: Error: *scale_high_200k.txt: the final current is 1.1500 times 22.5 f Cref vref with Cref *, not 0.9 to 1.1 times}
+
+# Check that the committed cases are what their writer writes
+test bias-10.2 {case writer gives the committed cases} -body {
+    set written [file join $work cases]
+    exec [info nameofexecutable] [file join $cases make_cases.tcl] $written
+    set differ {}
+    set committed [lmap path [lsort [glob -directory $cases *.txt]] {file tail $path}]
+    set fresh [lmap path [lsort [glob -directory $written *.txt]] {file tail $path}]
+    if {$committed ne $fresh} {lappend differ "files $fresh against $committed"}
+    foreach name $committed {
+        set old [read [set handle [open [file join $cases $name]]]][close $handle]
+        set new [read [set handle [open [file join $written $name]]]][close $handle]
+        if {$old ne $new} {lappend differ $name}
+    }
+    set differ
+} -result {}
 
 # Void every broken input
 test bias-4.1 {missing file} -body {
