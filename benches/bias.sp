@@ -41,9 +41,13 @@ xloadp outp 0 cap_cmim w=25.8u l=25.8u
 xloadn outn 0 cap_cmim w=25.8u l=25.8u
 
 * Probe Cref at the corner
-* Two units of the reference's kit capacitor, bench-only, charged to vnominal before enable. The
-* post script takes Cref from their charge.
-vprobe probe 0 pwl(0 0 300n 0 700n {vnominal})
+* Two units of the reference's kit capacitor, bench-only, take the charge of a current ramp that
+* ends with the supply's ramp, about vnominal times 2 pF. The post script divides that charge by
+* their voltage at enable. The solver stops with timestep too small on vref at instants that move
+* with any small change, and a voltage source here, with a branch and corners of its own, made
+* mismatch sample 2 stop. A current source adds no branch and no corner.
+.param probe_current=8u probe_time=200n
+iprobe 0 probe pwl(0 {probe_current} {probe_time} 0)
 xprobe1 probe 0 cap_cmim w=25.8u l=25.8u
 xprobe2 probe 0 cap_cmim w=25.8u l=25.8u
 
@@ -55,7 +59,7 @@ xprobe2 probe 0 cap_cmim w=25.8u l=25.8u
 * reference OTA's Gm of a few nS, raised the 200 kS/s current by 0.26%, and at 100 Tohm one
 * of the two runs still stopped.
 .option method=gear reltol=1e-3 rshunt=1e13
-.save i(vcore) v(xref.gate) v(xref.tail_r) v(xref.run) v(xref.timer) i(vprobe)
+.save i(vcore) v(xref.gate) v(xref.tail_r) v(xref.run) v(xref.timer) v(probe)
 .tran {0.01/fs} {enable+stepped/fs} 0 {0.02/fs} uic
 
 * Hand the timing to the control block
@@ -64,6 +68,7 @@ xprobe2 probe 0 cap_cmim w=25.8u l=25.8u
 .csparam enable_time={enable}
 .csparam supply_volts={vdd}
 .csparam reference_volts={vnominal}
+.csparam probe_coulombs={probe_current*probe_time/2}
 .csparam last_period={periods}
 .csparam stop_period={stepped}
 .csparam stop_period_fast={stepped_fast}
@@ -78,6 +83,7 @@ set fast = $&fast_rate
 set enable = $&enable_time
 set supply = $&supply_volts
 set nominal = $&reference_volts
+set probe_charge = $&probe_coulombs
 set span = $&last_period
 set stop_slow = $&stop_period
 set stop_fast = $&stop_period_fast
@@ -112,9 +118,10 @@ foreach rate $slow $fast
   let run = v(xref.run)
   let timer = v(xref.timer)
   let supply = 0*time + $supply
-  let probe = -i(vprobe)
+  let probe = v(probe)
+  let charge = 0*time + $probe_charge
   let reference = 0*time + $nominal
-  wrdata bias_{$tag}.txt current period enable step run timer supply probe reference
+  wrdata bias_{$tag}.txt current period enable step run timer supply probe charge reference
 
   * Measure the reference OTA output margin, 0.1 V short of either end of its range
   let window_start = $enable + ($span - 10)/$rate

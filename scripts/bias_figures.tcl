@@ -38,7 +38,7 @@ source [file join [file dirname [info script]] columns.tcl]
 
 # Load one file and check that it spans the start-up and the step
 proc load {name} {
-    set table [read_columns $name {time current period enable step run timer supply probe reference}]
+    set table [read_columns $name {time current period enable step run timer supply probe charge reference}]
     set times [dict get $table time]
     if {[llength $times] < 2} {error "$name holds [llength $times] samples"}
     set period [constant $table period]
@@ -71,7 +71,8 @@ proc load {name} {
     }
     return [dict create name $name times $times currents [dict get $table current] areas $areas \
         period $period enable $enable last $last runs [dict get $table run] timers [dict get $table timer] \
-        supply [constant $table supply] probes [dict get $table probe] reference [constant $table reference]]
+        supply [constant $table supply] probes [dict get $table probe] charge [constant $table charge] \
+        reference [constant $table reference]]
 }
 
 # Find the hand-over, the first fall of run through half the supply after it rose, in periods after enable
@@ -98,24 +99,23 @@ proc handover {trace} {
     error "$name: run never falls through half the supply, so the start-up never hands over to the main loop"
 }
 
-# Take Cref from the probe's charge up to enable
-# The probe's current is flat along its ramp and zero outside it, and the first point after each
-# corner already holds the new value, so each step's end current times its length is exact.
-# Trapezoids smear half a step at each corner, 0.6% of the charge at 200 kS/s.
+# Take Cref from the probe's charge and its voltage at enable
 proc capacitance {trace} {
     set name [dict get $trace name]
     set enable [dict get $trace enable]
-    set charge 0.0
-    set previous_time [lindex [dict get $trace times] 0]
-    foreach time [dict get $trace times] current [dict get $trace probes] {
-        if {$time > $enable} break
-        set charge [expr {$charge + ($time - $previous_time) * $current}]
-        set previous_time $time
+    set times [dict get $trace times]
+    set voltages [dict get $trace probes]
+    # Interpolate the voltage at enable
+    set index [expr {max(0, [lsearch -sorted -real -bisect $times $enable])}]
+    set voltage [lindex $voltages $index]
+    if {$index < [llength $times] - 1} {
+        set start [lindex $times $index]
+        set slope [expr {([lindex $voltages $index+1] - $voltage) / ([lindex $times $index+1] - $start)}]
+        set voltage [expr {$voltage + $slope * ($enable - $start)}]
     }
-    set reference [dict get $trace reference]
-    if {!($reference > 0)} {error "$name has reference $reference V, not a positive one"}
-    set capacitance [expr {$charge / $reference}]
-    if {!($capacitance > 0)} {error [format "%s: the probe took %.4g C, not a positive charge" $name $charge]}
+    if {!($voltage > 0)} {error [format "%s: the probe holds %.4g V at enable, not a positive voltage" $name $voltage]}
+    set capacitance [expr {[dict get $trace charge] / $voltage}]
+    if {!($capacitance > 0)} {error [format "%s: the probe took %.4g C, not a positive charge" $name [dict get $trace charge]]}
     return $capacitance
 }
 
@@ -232,8 +232,10 @@ proc reduce {name} {
     set step_overshoot [expr {100 * ($largest - $stepped) / $size}]
 
     # Bound the final current against 22.5 f Cref vref at the corner's capacitance
+    set reference [dict get $trace reference]
+    if {!($reference > 0)} {error "$name has reference $reference V, not a positive one"}
     set capacitance [capacitance $trace]
-    set expected [expr {$::core_ratio * $capacitance * [dict get $trace reference] / [dict get $trace period]}]
+    set expected [expr {$::core_ratio * $capacitance * $reference / [dict get $trace period]}]
     set scale [expr {$final / $expected}]
     if {!($scale >= $::scale_low && $scale <= $::scale_high)} {
         error [format "%s: the final current is %.4f times 22.5 f Cref vref with Cref %.4g F, not %g to %g times" \

@@ -79,10 +79,10 @@ proc trace {name response final period {span 95} {knots {}} {gap {0 0}} {step {}
     if {$step eq ""} {set step $::step_default}
     lassign $step stepping size
     set enable [expr {2.5 * $period}]
-    set text [format "%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s\n" \
-        " time" current period enable step run timer supply probe reference]
-    # Size the probe so that 22.5 f Cref vref is the nominal final current
-    set probe [expr {abs($final) / 22.5}]
+    set text [format "%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s\n" \
+        " time" current period enable step run timer supply probe charge reference]
+    # Size the probe's charge so that 22.5 f Cref vref is the nominal final current at 0.4 V
+    set charge [expr {abs($final) * $period / 22.5}]
     set phases {}
     # Place 150 points a period, crowded at its start and off its edges
     for {set index 0} {$index < 150} {incr index} {lappend phases [expr {(($index + 0.37) / 150) ** 1.5}]}
@@ -99,13 +99,13 @@ proc trace {name response final period {span 95} {knots {}} {gap {0 0}} {step {}
     foreach u [lsort -real -unique $points] {
         set current [expr {$u > 0 ? [evaluate [lindex $response 0] $u] : 0.0}]
         if {$u > 70} {set current [expr {$current + $size * [evaluate [lindex $stepping 0] [expr {$u - 70}]]}]}
-        # Hand over at period 21.5, and charge the probe from period -2 to period -1
+        # Hand over at period 21.5, and charge the probe by period -2
         set run [expr {$u > 0 && $u <= 21.5 ? 1.2 : 0.0}]
         set timer [expr {$u > 21.5 ? 1.2 : 0.0}]
-        set charging [expr {$u > -2.0 && $u <= -1.0 ? $probe : 0.0}]
-        append text [format " %.8e  %.8e  %.8e  %.8e  %.8e  %.8e  %.8e  %.8e  %.8e  %.8e \n" \
+        set probe [expr {$u >= -2.0 ? 0.4 : 0.0}]
+        append text [format " %.8e  %.8e  %.8e  %.8e  %.8e  %.8e  %.8e  %.8e  %.8e  %.8e  %.8e \n" \
             [expr {$enable + $u * $period}] [expr {$final * $current}] $period $enable \
-            [expr {$enable + $step_at * $period}] $run $timer 1.2 $charging 0.4]
+            [expr {$enable + $step_at * $period}] $run $timer 1.2 $probe $charge 0.4]
     }
     return [write $name $text]
 }

@@ -11,6 +11,7 @@ file mkdir $folder
 set supply 1.2
 set reference 0.4
 set core_ratio 22.5
+set charge 0.8e-12
 set enable_periods 2.5
 set span 95
 
@@ -33,9 +34,8 @@ proc current {u ripple} {
 }
 
 # List the knots of the current, in periods after enable
-# Follow the probe's ramp with a short step, as ngspice takes after a breakpoint
 proc knots {ripple} {
-    set knots {-2.5 -2.0 -1.99 -1.5 -1.0 -0.5 0.0 5.0 30.0 50.0 59.0 69.9999 70.0 70.01 80.0 95.0}
+    set knots {-2.5 -2.0 -1.0 0.0 5.0 30.0 50.0 59.0 69.9999 70.0 70.01 80.0 95.0}
     for {set index 60} {$index < 70} {incr index} {
         # Keep the sawtooth's fall within a ten-thousandth of a period
         foreach phase {0.0 0.005 0.01 0.015 0.505 0.51 0.515 0.9999} {
@@ -57,25 +57,25 @@ proc case {name period final options} {
     set step [expr {$enable + 70 * $period}]
     # Size the probe so that the expected current is the final over the scale
     set capacitance [expr {$final * $period / ($::core_ratio * $::reference * $scale)}]
-    set probe [expr {$capacitance * $::reference / $period}]
+    set probe [expr {$::charge / $capacitance}]
 
     # Place the hand-over's knots
     set knots [knots $ripple]
     if {$handover ne "none"} {lappend knots [expr {$handover - 0.01}] [expr {$handover + 0.01}]}
     lappend knots 0.01 94.0
 
-    set text [format "%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s\n" \
-        " time" current period enable step run timer supply probe reference]
+    set text [format "%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s\n" \
+        " time" current period enable step run timer supply probe charge reference]
     foreach u [lsort -real -unique $knots] {
         # Raise run after enable and drop it at the hand-over, when the timer reaches its end
         set running [expr {$u > 0 && ($handover eq "none" || $u <= $handover - 0.01)}]
         set run [expr {$running ? $::supply : 0.0}]
         set timer [expr {$handover ne "none" && $u >= $handover + 0.01 ? $timer_end : 0.0}]
-        # Charge the probe from period -2 to period -1
-        set charging [expr {$u > -2.0 && $u <= -1.0 ? $probe : 0.0}]
-        append text [format " %.10e  %.10e  %.10e  %.10e  %.10e  %.10e  %.10e  %.10e  %.10e  %.10e \n" \
+        # Charge the probe from the start to period -2
+        set charged [expr {$u >= -2.0 ? $probe : 0.0}]
+        append text [format " %.10e  %.10e  %.10e  %.10e  %.10e  %.10e  %.10e  %.10e  %.10e  %.10e  %.10e \n" \
             [expr {$enable + $u * $period}] [expr {$final * [current $u $ripple]}] $period $enable $step \
-            $run $timer $::supply $charging $::reference]
+            $run $timer $::supply $charged $::charge $::reference]
     }
     set path [file join $::folder $name]
     set handle [open $path w]
