@@ -334,9 +334,9 @@ test bias-9.3 {ripple leaves the other rate alone} {
 } ok
 
 # Void a final current far from 22.5 f Cref vref
-test bias-10.1 {final current 15% above 22.5 f Cref vref is void} -body {
+test bias-10.1 {final current 25% above 22.5 f Cref vref is void} -body {
     void [file join $cases scale_high_200k.txt] $normal_fast
-} -match glob -result {void: Error: *scale_high_200k.txt: the final current is 1.1500 times 22.5 f Cref vref with Cref *, not 0.9 to 1.1 times}
+} -match glob -result {void: Error: *scale_high_200k.txt: the final current is 1.2500 times 22.5 f Cref vref with Cref *, not 0.9 to 1.2 times}
 
 # Check that the committed cases are what their writer writes
 test bias-10.2 {case writer gives the committed cases} -body {
