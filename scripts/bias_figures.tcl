@@ -164,7 +164,7 @@ proc average {trace first last} {
     return [expr {([area_at $trace $end] - [area_at $trace $start]) / ($end - $start)}]
 }
 
-# Reduce one file to its final current, error and overshoot
+# Reduce one file to its final current, error, overshoot, hand-over, scale and ripple
 proc reduce {name} {
     set trace [load $name]
 
@@ -182,7 +182,6 @@ proc reduce {name} {
 
     set final [average $trace 60 70]
     if {!($final > 0)} {error [format "%s has final current %.4g A, not a positive one" $name $final]}
-
 
     # Check that the current has settled
     set early [expr {100 * abs([average $trace 30 40] - $final) / $final}]
