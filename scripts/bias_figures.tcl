@@ -29,10 +29,10 @@ set ripple_first 60
 set ripple_last 70
 
 # Name the scale's bound: the core draws 22.5 Iref (OTA 16.5, two boosters 2.5, bias branches 3.5)
-# Mismatch sample 2 at tt reads 1.119 at 200 kS/s and 1.079 at 2 MS/s, so the bound reaches 1.2
-# rather than 1.1.
+# The reference OTA's offset and the mirrors' mismatch move the scale too. Mismatch sample 2 at
+# tt reads 1.119 at 200 kS/s and 1.079 at 2 MS/s, so the bound is 20% either way.
 set core_ratio 22.5
-set scale_low 0.9
+set scale_low 0.8
 set scale_high 1.2
 
 # Read column files
@@ -184,7 +184,8 @@ proc reduce {name} {
     if {!($final > 0)} {error [format "%s has final current %.4g A, not a positive one" $name $final]}
 
     # Check that the current has settled
-    set early [expr {100 * abs([average $trace 30 40] - $final) / $final}]
+    set early_signed [expr {100 * ([average $trace 30 40] - $final) / $final}]
+    set early [expr {abs($early_signed)}]
     if {$early > $::settle_limit} {
         error [format "%s: periods 30 to 40 differ from the final current by %.3f%%, so the bias still moves" $name $early]
     }
@@ -247,7 +248,7 @@ proc reduce {name} {
     set ripple [expr {100 * [ripple $trace $::ripple_first $::ripple_last] / $final}]
     return [dict create final $final error $error overshoot $overshoot \
         step $size_pct step_overshoot $step_overshoot stepped $stepped \
-        handover $handover ripple $ripple scale $scale]
+        handover $handover ripple $ripple scale $scale early $early_signed]
 }
 
 # Reduce both files and print the figures
@@ -271,6 +272,8 @@ proc main {argv} {
     puts [format "ripple_2m_pct = %.4f" [dict get $fast ripple]]
     puts [format "scale_200k = %.4f" [dict get $slow scale]]
     puts [format "scale_2m = %.4f" [dict get $fast scale]]
+    puts [format "early_200k_pct = %.4f" [dict get $slow early]]
+    puts [format "early_2m_pct = %.4f" [dict get $fast early]]
 }
 
 # Run when started as a script, and only define the procedures when sourced

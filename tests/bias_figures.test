@@ -59,6 +59,7 @@ proc expected {response {step {}}} {
         set step_largest [expr {max($step_largest, [average_stepped $response $step $index [expr {$index + 1}]])}]
     }
     dict create final $final \
+        early [expr {100 * ([average $response 30 40] - $final) / $final}] \
         error [expr {100 * abs([average $response 50 51] - $final) / $final}] \
         overshoot [expr {100 * ($largest - $final) / $final}] \
         step [expr {100 * ($stepped - $final) / $final}] \
@@ -195,6 +196,19 @@ test bias-1.11 {swapped files give the inverse ratio} {
 test bias-1.12 {swapped files swap the overshoots} {
     list [dict get $swapped overshoot_200k_pct] [dict get $swapped overshoot_2m_pct]
 } [list [dict get $pair overshoot_2m_pct] [dict get $pair overshoot_200k_pct]]
+
+test bias-1.13 {exponential start gives its signed error over periods 30 to 40} {
+    near [dict get $pair early_200k_pct] [dict get $slow_expected early] 0.0005
+} ok
+test bias-1.14 {expected error over periods 30 to 40 is a real test, below the final} {
+    near [dict get $slow_expected early] -0.73 0.01
+} ok
+test bias-1.15 {ringing start gives its signed error over periods 30 to 40} {
+    near [dict get $pair early_2m_pct] [dict get $fast_expected early] 0.0005
+} ok
+test bias-1.16 {swapped files swap the errors over periods 30 to 40} {
+    list [dict get $swapped early_200k_pct] [dict get $swapped early_2m_pct]
+} [list [dict get $pair early_2m_pct] [dict get $pair early_200k_pct]]
 
 # Place a bump of 5% in period 50 alone, on a flat current
 test bias-2.1 {bump in period 50 gives its error, and no other period does} -body {
@@ -336,7 +350,10 @@ test bias-9.3 {ripple leaves the other rate alone} {
 # Void a final current far from 22.5 f Cref vref
 test bias-10.1 {final current 25% above 22.5 f Cref vref is void} -body {
     void [file join $cases scale_high_200k.txt] $normal_fast
-} -match glob -result {void: Error: *scale_high_200k.txt: the final current is 1.2500 times 22.5 f Cref vref with Cref *, not 0.9 to 1.2 times}
+} -match glob -result {void: Error: *scale_high_200k.txt: the final current is 1.2500 times 22.5 f Cref vref with Cref *, not 0.8 to 1.2 times}
+test bias-10.3 {final current 25% below 22.5 f Cref vref is void} -body {
+    void [file join $cases scale_low_200k.txt] $normal_fast
+} -match glob -result {void: Error: *scale_low_200k.txt: the final current is 0.7500 times 22.5 f Cref vref with Cref *, not 0.8 to 1.2 times}
 
 # Check that the committed cases are what their writer writes
 test bias-10.2 {case writer gives the committed cases} -body {

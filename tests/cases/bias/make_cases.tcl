@@ -92,3 +92,4 @@ case late_handover_2m.txt 500e-9 36e-6 {handover 31.0}
 case timer_short_200k.txt 5e-6 3.6e-6 {timer_end 1.12}
 case ripple_2m.txt 500e-9 36e-6 {ripple 0.03}
 case scale_high_200k.txt 5e-6 3.6e-6 {scale 1.25}
+case scale_low_200k.txt 5e-6 3.6e-6 {scale 0.75}
