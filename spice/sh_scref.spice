@@ -5,7 +5,7 @@
 XMEP enable_n en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ logic
 XMEN enable_n en vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic
 
-* Invert clk_b for the share switch's dummy
+* Invert clk_b for the share switch's dummy and the timer
 XMCP clock_b_n clk_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ logic
 XMCN clock_b_n clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic
 
@@ -145,9 +145,17 @@ XCRP replica vss cap_cmim w=17.8u l=17.8u $ 0.48 pF, keeps the replica below 0.7
 * The count cap is charged from kick_done, so nothing is pumped while disabled. The timer steps
 * during clk_b, so the hand-over never meets the pump's share at the start of clk_a. A hand-over
 * 9 periods after the kick left the current 18% low at 2 MS/s and ss_hot, and 1.4% low at
-* period 30. After 19 periods the start-up loop has closed to within about 3%.
-XMZ1 count clk_b kick_done vdd sg13_lv_pmos w=0.3u l=0.13u $ charges the count cap
-XMZ2 count clk_b timer vss sg13_lv_nmos w=0.3u l=0.13u $ adds it to the timer
+* period 30. After 19 periods the start-up loop has closed to within about 3%. The count
+* charges to vdd through a PMOS and shares through a full transmission gate, so the timer rises
+* towards vdd. An NMOS pass alone stopped near vdd minus its threshold, within 25 to 75 mV of
+* the run NOR's threshold at ss_cold, and a PMOS pass alone moved a fixed charge a step while
+* the timer lay below its threshold. The count charges in clk_a and shares in clk_b, because
+* switches driven by complementary copies of one clock would overlap for an inverter delay.
+XMAP clock_a_n clk_a vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ logic
+XMAN clock_a_n clk_a vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic
+XMZ1 count clock_a_n kick_done vdd sg13_lv_pmos w=0.3u l=0.13u $ charges the count cap during clk_a
+XMZ2 count clk_b timer vss sg13_lv_nmos w=0.3u l=0.13u $ adds it to the timer during clk_b, low range
+XMZ3 count clock_b_n timer vdd sg13_lv_pmos w=0.3u l=0.13u $ adds it to the timer during clk_b, high range
 XCZ1 count vss cap_cmim w=4u l=4u $ 25 fF, one step
 XCZ2 timer vss cap_cmim w=21.2u l=21.2u $ 0.68 pF, trips about 19 periods after the kick
 
