@@ -105,8 +105,11 @@ XMTU timer enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ timer restarts
 * The flag ramps from zero each clk_b, so its peak follows the current.
 * A copy of the source feeds the kick cap, so while the cap shares with gate the copy returns
 * charge, and a step that lands high is pulled back in the same clk_a. The switches to gate
-* are PMOS because gate sits within 0.2 V of vdd at ff_hot. The timer counts only after the
-* trip, so the hand-over always finds the kick stopped. A second switch gated by run_n once
+* are PMOS because gate sits within 0.2 V of vdd at ff_hot, with NMOS halves for the low levels.
+* At 2 MS/s and ss_cold the PMOS switches alone, with gate near 0.7 V, shared the kick cap too
+* slowly, and the kick took 11 periods instead of 7. A shorter XMK3 was as fast, but it leaked
+* 0.1 nA into gate at ff_hot and lowered the 200 kS/s current by 2%. The timer counts only after
+* the trip, so the hand-over always finds the kick stopped. A second switch gated by run_n once
 * stopped it too, but the node between the two then floated for good after the hand-over.
 XMF flag gate vdd vdd sg13_lv_pmos w=1u l=2u $ ratio 1/16
 XCFL flag vss cap_cmim w=2u l=2u $ 6 fF, sets the trip near Iref/5
@@ -118,8 +121,10 @@ XMKC kick gate vdd vdd sg13_lv_pmos w=32u l=2u ng=32 $ ratio 2, limits a late st
 XMK1 kick clk_b kick_e vss sg13_lv_nmos w=0.3u l=0.13u $ empties the kick cap
 XMK4 kick_e kick_run vss vss sg13_lv_nmos w=0.3u l=0.13u $ stops once tripped
 XMK2 kick clk_b kick_m vdd sg13_lv_pmos w=0.3u l=0.13u $ shares with gate outside clk_b
+XMK6 kick clk_a kick_m vss sg13_lv_nmos w=0.3u l=0.13u $ shares during clk_a, low levels where XMK2 stops
 XMK3 kick_m kick_done gate vdd sg13_lv_pmos w=0.3u l=2u $ stops once tripped, long for leakage into gate
-XCK kick vss cap_cmim w=18.2u l=18.2u $ 0.5 pF, 6% of the gate voltage a step, reaches the flag within 10 periods
+XMK5 kick_m kick_run gate vss sg13_lv_nmos w=0.3u l=0.13u $ stops once tripped, low levels, far off after the kick
+XCK kick vss cap_cmim w=18.2u l=18.2u $ 0.5 pF, 6% of the gate voltage a step, reaches the flag within 7 periods
 XMN1 kick_p flag vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NOR
 XMN2 kick_run enable_n kick_p vdd sg13_lv_pmos w=0.3u l=0.13u $ NOR
 XMN3 kick_run flag vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR
