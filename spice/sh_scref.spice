@@ -41,9 +41,10 @@ XMOC iref vref copy_d vdd sg13_lv_pmos w=32u l=1u ng=16 $ cascode, equal to its 
 * The switched capacitor between gate and the filter acts as a resistor of one period over
 * 2 pF, so the loop's zero follows the clock rate. It damps the loop at ss_cold 200 kS/s, where
 * a plain integrator overshoots a vref step by about 29%. A bypass joins gate and the filter
-* during start-up, which the kick and the replica were tuned for. The source is in weak
-* inversion at fast cold corners, where the share switch's feedthrough alone stepped gate by
-* 0.2 mV and rippled the current by 1%, so a half-size dummy on gate cancels it.
+* during start-up, which the kick and the replica were tuned for, and stays closed through the
+* first clk_b after the hand-over. The source is in weak inversion at fast cold corners, where
+* the share switch's feedthrough alone stepped gate by 0.2 mV and rippled the current by 1%,
+* so a half-size dummy on gate cancels it.
 XCF1 filter vdd cap_cmim w=25.8u l=25.8u $ integral, 2.5 pF in all, 5 pF with the rest as in start-up
 XCF2 filter vdd cap_cmim w=25.8u l=25.8u $ integral
 XCF3 filter vdd cap_cmim w=18.2u l=18.2u $ integral
@@ -53,7 +54,7 @@ XCG gate vdd cap_cmim w=18.2u l=18.2u $ 0.5 pF, smooths gate between shares
 XMZA gate clk_b share vdd sg13_lv_pmos w=0.3u l=0.13u $ shares with gate outside clk_b
 XMZD gate clock_b_n gate vdd sg13_lv_pmos w=0.15u l=0.13u $ dummy, half of XMZA, takes back its channel and overlap charge
 XMZB share clk_a filter vdd sg13_lv_pmos w=0.3u l=0.13u $ shares with the filter outside clk_a
-XMZS gate run_n filter vdd sg13_lv_pmos w=1u l=0.13u $ bypass during start-up
+XMZS gate bypass_n filter vdd sg13_lv_pmos w=1u l=0.13u $ bypass during start-up and one clk_b after
 
 * Bias the OTA tails
 * The degeneration multiplies any mismatch of the tail or load currents into an input offset
@@ -146,6 +147,18 @@ XMP3 pump_m run replica vss sg13_lv_nmos w=0.3u l=0.13u $ stops after start-up
 XCP pump vss cap_cmim w=30.9u l=30.9u $ 1.44 pF, brings periods 30 to 40 at 2 MS/s and ss_hot within 0.9% of final
 XCRP replica vss cap_cmim w=17.8u l=17.8u $ 0.48 pF, keeps the replica below 0.7 V, so its copy stays saturated at 1.08 V
 
+* Invert clk_a for the timer and the bypass
+XMAP clock_a_n clk_a vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ logic
+XMAN clock_a_n clk_a vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic
+
+* Open the bypass at the first clk_a after the hand-over
+* Run falls at the start of clk_b, when the tails still carry the last start-up charge. Gate
+* alone on 0.5 pF then took the first sample of x and kicked the 200 kS/s current 7 to 13
+* points up. This gate passes run_n only during clk_a, so gate and the filter stay joined
+* through that clk_b.
+XMBN run_n clk_a bypass_n vss sg13_lv_nmos w=0.3u l=0.13u $ passes run_n during clk_a
+XMBP run_n clock_a_n bypass_n vdd sg13_lv_pmos w=0.3u l=0.13u $ passes run_n during clk_a, full swing
+
 * Count periods after the kick
 * The count cap is charged from kick_done, so nothing is pumped while disabled. The timer steps
 * during clk_b, so the hand-over never meets the pump's share at the start of clk_a. A hand-over
@@ -156,8 +169,6 @@ XCRP replica vss cap_cmim w=17.8u l=17.8u $ 0.48 pF, keeps the replica below 0.7
 * the run NOR's threshold at ss_cold, and a PMOS pass alone moved a fixed charge a step while
 * the timer lay below its threshold. The count charges in clk_a and shares in clk_b, because
 * switches driven by complementary copies of one clock would overlap for an inverter delay.
-XMAP clock_a_n clk_a vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ logic
-XMAN clock_a_n clk_a vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic
 XMZ1 count clock_a_n kick_done vdd sg13_lv_pmos w=0.3u l=0.13u $ charges the count cap during clk_a
 XMZ2 count clk_b timer vss sg13_lv_nmos w=0.3u l=0.13u $ adds it to the timer during clk_b, low range
 XMZ3 count clock_b_n timer vdd sg13_lv_pmos w=0.3u l=0.13u $ adds it to the timer during clk_b, high range
@@ -208,6 +219,7 @@ XCW9 charge_m vss cparasitic c=2f
 XCW10 flag_m vss cparasitic c=2f
 XCW11 kick_e vss cparasitic c=2f
 XCW12 kick_m vss cparasitic c=2f
+XCW19 bypass_n vss cparasitic c=2f
 
 * Load the bridge chains' inner nodes
 * Each lies between two devices far below threshold. With junctions alone, ngspice stopped
