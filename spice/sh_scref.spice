@@ -87,11 +87,12 @@ XMG gate load vdd vdd sg13_lv_pmos w=2u l=4u $ load, equal to its partner
 * The two-step hold gives the OTA a flat level, so the sawtooth on x leaves no ripple on gate.
 * At the hand-over, sense still holds a point of the replica's sawtooth and shares it with
 * held. With 0.1 pF on held that first sample read 20 to 40 mV below x and kicked the current
-* 5 to 20% high.
+* 5 to 20% high, and with 0.3 pF it still lifted the 200 kS/s current at ss_cold by about
+* 9 points. A small lift remains, which helps the slow 2 MS/s loop at ss_hot.
 XMHX x clk_a held vss sg13_lv_nmos w=0.3u l=0.13u $ samples x during clk_a, short for leakage
 XMHB held clk_b held_m vss sg13_lv_nmos w=0.3u l=0.13u $ passes the sample during clk_b
 XMHC held_m run_n sense vss sg13_lv_nmos w=0.3u l=0.13u $ open during start-up
-XCHD held vss cap_cmim w=14.2u l=14.2u $ 0.3 pF, four times sense, so a replica level left on sense moves the first sample by a fifth
+XCHD held vss cap_cmim w=20u l=20u $ 0.6 pF, nine times sense, so a replica level left on sense moves the first sample by a tenth
 XMRS sense run replica vss sg13_lv_nmos w=0.3u l=0.13u $ off in operation
 
 * Hold the loop dead while disabled
@@ -173,7 +174,7 @@ XMZ1 count clock_a_n kick_done vdd sg13_lv_pmos w=0.3u l=0.13u $ charges the cou
 XMZ2 count clk_b timer vss sg13_lv_nmos w=0.3u l=0.13u $ adds it to the timer during clk_b, low range
 XMZ3 count clock_b_n timer vdd sg13_lv_pmos w=0.3u l=0.13u $ adds it to the timer during clk_b, high range
 XCZ1 count vss cap_cmim w=4u l=4u $ 25 fF, one step
-XCZ2 timer vss cap_cmim w=21.2u l=21.2u $ 0.68 pF, trips about 19 periods after the kick
+XCZ2 timer vss cap_cmim w=21.2u l=21.2u $ 0.68 pF, trips 14 to 19 periods after the kick, by period 27
 
 * Decide start-up from the timer
 XMR1 run_p timer vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NOR
@@ -195,10 +196,12 @@ XMRL2 latch_p enable_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ releases the latch 
 
 * Feed the OTA tails a small charge a period during start-up
 * The charge lands at the start of clk_b, when the replica still shows its end-of-clk_a level.
+* It sets the start-up slew. At 24 fF the 2 MS/s start-up at ss_hot left periods 30 to 40
+* 1.1% below final, and at 32 fF the 200 kS/s start-up at ff_hot overshot by 10%.
 XMQ1 charge clk_b en vdd sg13_lv_pmos w=0.3u l=0.13u $ refills during clk_a
 XMQ2 charge clk_b charge_m vss sg13_lv_nmos w=0.3u l=0.13u $ dumps during clk_b
 XMQ3 charge_m run bias vss sg13_lv_nmos w=0.3u l=0.13u $ stops after start-up, short for leakage
-XCQ charge vss cap_cmim w=4u l=4u $ 24 fF, about twice the final tail current, which keeps the OTA's Gm at the hand-over near its final value
+XCQ charge vss cap_cmim w=4.3u l=4.3u $ 28 fF, about twice the final tail current
 
 * Load routed nodes
 * The kick latch nodes carry their wire loads too. Without them the solver stopped with
