@@ -5,7 +5,7 @@
 XMEP enable_n en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ logic
 XMEN enable_n en vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic
 
-* Invert clk_b for the share switch's dummy
+* Invert clk_b for the share switch's dummy and the timer
 XMCP clock_b_n clk_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ logic
 XMCN clock_b_n clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic
 
@@ -41,9 +41,10 @@ XMOC iref vref copy_d vdd sg13_lv_pmos w=32u l=1u ng=16 $ cascode, equal to its 
 * The switched capacitor between gate and the filter acts as a resistor of one period over
 * 2 pF, so the loop's zero follows the clock rate. It damps the loop at ss_cold 200 kS/s, where
 * a plain integrator overshoots a vref step by about 29%. A bypass joins gate and the filter
-* during start-up, which the kick and the replica were tuned for. The source is in weak
-* inversion at fast cold corners, where the share switch's feedthrough alone stepped gate by
-* 0.2 mV and rippled the current by 1%, so a half-size dummy on gate cancels it.
+* during start-up, which the kick and the replica were tuned for, and stays closed through the
+* first clk_b after the hand-over. The source is in weak inversion at fast cold corners, where
+* the share switch's feedthrough alone stepped gate by 0.2 mV and rippled the current by 1%,
+* so a half-size dummy on gate cancels it.
 XCF1 filter vdd cap_cmim w=25.8u l=25.8u $ integral, 2.5 pF in all, 5 pF with the rest as in start-up
 XCF2 filter vdd cap_cmim w=25.8u l=25.8u $ integral
 XCF3 filter vdd cap_cmim w=18.2u l=18.2u $ integral
@@ -53,7 +54,7 @@ XCG gate vdd cap_cmim w=18.2u l=18.2u $ 0.5 pF, smooths gate between shares
 XMZA gate clk_b share vdd sg13_lv_pmos w=0.3u l=0.13u $ shares with gate outside clk_b
 XMZD gate clock_b_n gate vdd sg13_lv_pmos w=0.15u l=0.13u $ dummy, half of XMZA, takes back its channel and overlap charge
 XMZB share clk_a filter vdd sg13_lv_pmos w=0.3u l=0.13u $ shares with the filter outside clk_a
-XMZS gate run_n filter vdd sg13_lv_pmos w=1u l=0.13u $ bypass during start-up
+XMZS gate bypass_n filter vdd sg13_lv_pmos w=1u l=0.13u $ bypass during start-up and one clk_b after
 
 * Bias the OTA tails
 * The degeneration multiplies any mismatch of the tail or load currents into an input offset
@@ -86,11 +87,12 @@ XMG gate load vdd vdd sg13_lv_pmos w=2u l=4u $ load, equal to its partner
 * The two-step hold gives the OTA a flat level, so the sawtooth on x leaves no ripple on gate.
 * At the hand-over, sense still holds a point of the replica's sawtooth and shares it with
 * held. With 0.1 pF on held that first sample read 20 to 40 mV below x and kicked the current
-* 5 to 20% high.
+* 5 to 20% high, and with 0.3 pF it still lifted the 200 kS/s current at ss_cold by about
+* 9 points. A small lift remains, which helps the slow 2 MS/s loop at ss_hot.
 XMHX x clk_a held vss sg13_lv_nmos w=0.3u l=0.13u $ samples x during clk_a, short for leakage
 XMHB held clk_b held_m vss sg13_lv_nmos w=0.3u l=0.13u $ passes the sample during clk_b
 XMHC held_m run_n sense vss sg13_lv_nmos w=0.3u l=0.13u $ open during start-up
-XCHD held vss cap_cmim w=14.2u l=14.2u $ 0.3 pF, four times sense, so a replica level left on sense moves the first sample by a fifth
+XCHD held vss cap_cmim w=20u l=20u $ 0.6 pF, nine times sense, so a replica level left on sense moves the first sample by a tenth
 XMRS sense run replica vss sg13_lv_nmos w=0.3u l=0.13u $ off in operation
 
 * Hold the loop dead while disabled
@@ -105,8 +107,11 @@ XMTU timer enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ timer restarts
 * The flag ramps from zero each clk_b, so its peak follows the current.
 * A copy of the source feeds the kick cap, so while the cap shares with gate the copy returns
 * charge, and a step that lands high is pulled back in the same clk_a. The switches to gate
-* are PMOS because gate sits within 0.2 V of vdd at ff_hot. The timer counts only after the
-* trip, so the hand-over always finds the kick stopped. A second switch gated by run_n once
+* are PMOS because gate sits within 0.2 V of vdd at ff_hot, with NMOS halves for the low levels.
+* At 2 MS/s and ss_cold the PMOS switches alone, with gate near 0.7 V, shared the kick cap too
+* slowly, and the kick took 11 periods instead of 7. A shorter XMK3 was as fast, but it leaked
+* 0.1 nA into gate at ff_hot and lowered the 200 kS/s current by 2%. The timer counts only after
+* the trip, so the hand-over always finds the kick stopped. A second switch gated by run_n once
 * stopped it too, but the node between the two then floated for good after the hand-over.
 XMF flag gate vdd vdd sg13_lv_pmos w=1u l=2u $ ratio 1/16
 XCFL flag vss cap_cmim w=2u l=2u $ 6 fF, sets the trip near Iref/5
@@ -118,8 +123,10 @@ XMKC kick gate vdd vdd sg13_lv_pmos w=32u l=2u ng=32 $ ratio 2, limits a late st
 XMK1 kick clk_b kick_e vss sg13_lv_nmos w=0.3u l=0.13u $ empties the kick cap
 XMK4 kick_e kick_run vss vss sg13_lv_nmos w=0.3u l=0.13u $ stops once tripped
 XMK2 kick clk_b kick_m vdd sg13_lv_pmos w=0.3u l=0.13u $ shares with gate outside clk_b
+XMK6 kick clk_a kick_m vss sg13_lv_nmos w=0.3u l=0.13u $ shares during clk_a, low levels where XMK2 stops
 XMK3 kick_m kick_done gate vdd sg13_lv_pmos w=0.3u l=2u $ stops once tripped, long for leakage into gate
-XCK kick vss cap_cmim w=18.2u l=18.2u $ 0.5 pF, 6% of the gate voltage a step, reaches the flag within 10 periods
+XMK5 kick_m kick_run gate vss sg13_lv_nmos w=0.3u l=0.13u $ stops once tripped, low levels, far off after the kick
+XCK kick vss cap_cmim w=18.2u l=18.2u $ 0.5 pF, 6% of the gate voltage a step, reaches the flag within 7 periods
 XMN1 kick_p flag vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NOR
 XMN2 kick_run enable_n kick_p vdd sg13_lv_pmos w=0.3u l=0.13u $ NOR
 XMN3 kick_run flag vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR
@@ -141,15 +148,33 @@ XMP3 pump_m run replica vss sg13_lv_nmos w=0.3u l=0.13u $ stops after start-up
 XCP pump vss cap_cmim w=30.9u l=30.9u $ 1.44 pF, brings periods 30 to 40 at 2 MS/s and ss_hot within 0.9% of final
 XCRP replica vss cap_cmim w=17.8u l=17.8u $ 0.48 pF, keeps the replica below 0.7 V, so its copy stays saturated at 1.08 V
 
+* Invert clk_a for the timer and the bypass
+XMAP clock_a_n clk_a vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ logic
+XMAN clock_a_n clk_a vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic
+
+* Open the bypass at the first clk_a after the hand-over
+* Run falls at the start of clk_b, when the tails still carry the last start-up charge. Gate
+* alone on 0.5 pF then took the first sample of x and kicked the 200 kS/s current 7 to 13
+* points up. This gate passes run_n only during clk_a, so gate and the filter stay joined
+* through that clk_b.
+XMBN run_n clk_a bypass_n vss sg13_lv_nmos w=0.3u l=0.13u $ passes run_n during clk_a
+XMBP run_n clock_a_n bypass_n vdd sg13_lv_pmos w=0.3u l=0.13u $ passes run_n during clk_a, full swing
+
 * Count periods after the kick
 * The count cap is charged from kick_done, so nothing is pumped while disabled. The timer steps
 * during clk_b, so the hand-over never meets the pump's share at the start of clk_a. A hand-over
 * 9 periods after the kick left the current 18% low at 2 MS/s and ss_hot, and 1.4% low at
-* period 30. After 19 periods the start-up loop has closed to within about 3%.
-XMZ1 count clk_b kick_done vdd sg13_lv_pmos w=0.3u l=0.13u $ charges the count cap
-XMZ2 count clk_b timer vss sg13_lv_nmos w=0.3u l=0.13u $ adds it to the timer
+* period 30. After 19 periods the start-up loop has closed to within about 3%. The count
+* charges to vdd through a PMOS and shares through a full transmission gate, so the timer rises
+* towards vdd. An NMOS pass alone stopped near vdd minus its threshold, within 25 to 75 mV of
+* the run NOR's threshold at ss_cold, and a PMOS pass alone moved a fixed charge a step while
+* the timer lay below its threshold. The count charges in clk_a and shares in clk_b, because
+* switches driven by complementary copies of one clock would overlap for an inverter delay.
+XMZ1 count clock_a_n kick_done vdd sg13_lv_pmos w=0.3u l=0.13u $ charges the count cap during clk_a
+XMZ2 count clk_b timer vss sg13_lv_nmos w=0.3u l=0.13u $ adds it to the timer during clk_b, low range
+XMZ3 count clock_b_n timer vdd sg13_lv_pmos w=0.3u l=0.13u $ adds it to the timer during clk_b, high range
 XCZ1 count vss cap_cmim w=4u l=4u $ 25 fF, one step
-XCZ2 timer vss cap_cmim w=21.2u l=21.2u $ 0.68 pF, trips about 19 periods after the kick
+XCZ2 timer vss cap_cmim w=21.2u l=21.2u $ 0.68 pF, trips 14 to 19 periods after the kick, by period 27
 
 * Decide start-up from the timer
 XMR1 run_p timer vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NOR
@@ -171,10 +196,12 @@ XMRL2 latch_p enable_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ releases the latch 
 
 * Feed the OTA tails a small charge a period during start-up
 * The charge lands at the start of clk_b, when the replica still shows its end-of-clk_a level.
+* It sets the start-up slew. At 24 fF the 2 MS/s start-up at ss_hot left periods 30 to 40
+* 1.1% below final, and at 32 fF the 200 kS/s start-up at ff_hot overshot by 10%.
 XMQ1 charge clk_b en vdd sg13_lv_pmos w=0.3u l=0.13u $ refills during clk_a
 XMQ2 charge clk_b charge_m vss sg13_lv_nmos w=0.3u l=0.13u $ dumps during clk_b
 XMQ3 charge_m run bias vss sg13_lv_nmos w=0.3u l=0.13u $ stops after start-up, short for leakage
-XCQ charge vss cap_cmim w=4u l=4u $ 24 fF, about twice the final tail current, which keeps the OTA's Gm at the hand-over near its final value
+XCQ charge vss cap_cmim w=4.3u l=4.3u $ 28 fF, about twice the final tail current
 
 * Load routed nodes
 * The kick latch nodes carry their wire loads too. Without them the solver stopped with
@@ -195,6 +222,7 @@ XCW9 charge_m vss cparasitic c=2f
 XCW10 flag_m vss cparasitic c=2f
 XCW11 kick_e vss cparasitic c=2f
 XCW12 kick_m vss cparasitic c=2f
+XCW19 bypass_n vss cparasitic c=2f
 
 * Load the bridge chains' inner nodes
 * Each lies between two devices far below threshold. With junctions alone, ngspice stopped
