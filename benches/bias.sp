@@ -24,8 +24,9 @@ ven en 0 pwl(0 0 {enable} 0 {enable+1n} {vdd})
 
 * Step the reference by 5% at the start of period 70, and run 30 more periods at 200 kS/s and 45 at 2 MS/s
 * The reference loop settles slowest at 2 MS/s, at ss_hot and ff_hot, with a time constant of about
-* 10 periods, since the source is in moderate inversion there.
-vref vrefsrc 0 pwl(0 {vnominal} {enable+periods/fs} {vnominal} {enable+periods/fs+10n} {vnominal+vstep})
+* 10 periods, since the source is in moderate inversion there. The reference rises with the
+* supply, because with 0.4 V on it over a supply near 0.5 V the solver stopped at ss_cold.
+vref vrefsrc 0 pwl(0 0 200n {vnominal} {enable+periods/fs} {vnominal} {enable+periods/fs+10n} {vnominal+vstep})
 rref vrefsrc vref 1k
 
 * Clock
@@ -53,14 +54,13 @@ xprobe2 probe 0 cap_cmim w=25.8u l=25.8u
 
 * Set the tolerances for a supply current
 * The bias figures are per cent of a current, so this bench alone runs the simulator's default
-* relative tolerance of 1e-3, which halves its run time against 1e-4. At that tolerance the
-* solver stopped with timestep too small on vref in two of nine runs. A 10 Tohm path from every
-* node to ground clears both. At 1 Tohm the leakage into gate and the filter, against the
-* reference OTA's Gm of a few nS, raised the 200 kS/s current by 0.26%, and at 100 Tohm one
-* of the two runs still stopped.
+* relative tolerance of 1e-3, which halves its run time against 1e-4. A 10 Tohm path from every
+* node to ground cleared two runs that stopped on vref. At 1 Tohm the leakage into gate and the
+* filter, against the reference OTA's Gm of a few nS, raised the 200 kS/s current by 0.26%.
 .option method=gear reltol=1e-3 rshunt=1e13
 .save i(vcore) v(xref.gate) v(xref.tail_r) v(xref.run) v(xref.timer) v(probe)
-.tran {0.01/fs} {enable+stepped/fs} 0 {0.02/fs} uic
+.param share=0.02
+.tran {0.01/fs} {enable+stepped/fs} 0 {share/fs} uic
 
 * Hand the timing to the control block
 .csparam slow_rate={fs}
@@ -97,17 +97,35 @@ foreach rate $slow $fast
     set stop = $stop_fast
     alterparam fs = $fast
     alterparam stepped = $stop_fast
+    alterparam share = 0.02
     reset
   end
   echo "bias: running $tag, $stop periods from a dead start, reference step at period $span"
   run
 
-  * Refuse a run that stopped short
+  * Rerun a run that stopped short with a finer maximum step, twice at most
+  * ngspice stops with timestep too small on vref at a clock edge in some runs, at instants
+  * that move with any small change to the deck. A finer step passes them, and the figures
+  * of a rerun stay within the tolerance of the others.
+  * Keep the limits in variables, since each run opens a new plot
   let stop_time = $enable + $stop/$rate
+  let stop_limit = stop_time - 1e-3/$rate
+  set stop_at = "$&stop_time"
+  set stop_limit = "$&stop_limit"
+  set share = 0.02
   let last_time = time[length(time) - 1]
-  if last_time < stop_time - 1e-3/$rate
-    echo "Error: the $tag run stopped at $&last_time s, before $&stop_time s"
-    quit 1
+  while last_time < $stop_limit
+    if $share < 0.006
+      echo "Error: the $tag run stopped at $&last_time s, before $stop_at s, at the finest step"
+      quit 1
+    end
+    let finer = $share/2
+    set share = "$&finer"
+    echo "bias: the $tag run stopped at $&last_time s, so it runs again with a maximum step of $share periods"
+    alterparam share = $share
+    reset
+    run
+    let last_time = time[length(time) - 1]
   end
 
   * Write the supply current with its timing, the hand-over and the Cref probe

@@ -164,8 +164,8 @@ Start-up handed over too early at 2 MS/s and ss_hot
    about five periods at 2 MS/s and ss_hot. The timer handed over 9 periods
    after the kick, with the current still 18% low, and the main loop left
    periods 30 to 40 1.4% from the final, so the bias run was void there. The
-   timer now trips about 19 periods after the kick (0.68 pF), which brings
-   periods 30 to 40 within 0.36%. A larger charge into the OTA tails fixed
+   timer then tripped about 19 periods after the kick (0.68 pF), which
+   brought periods 30 to 40 within 0.36%. A larger charge into the OTA tails fixed
    ss_hot too but raised the 200 kS/s overshoot to 24% at ss_cold.
 
 Solver stall in a mismatch sample
@@ -207,14 +207,14 @@ Hand-over read a point of the replica's sawtooth
    At the hand-over, sense still held the replica's level from the start of
    clk_b, near the bottom of its sawtooth, and shared it with the 0.1 pF
    held sample. The first sample then read 20 to 40 mV below x, and the
-   current jumped 5 to 20%. Held is now 0.3 pF, four times sense. A kick of
+   current jumped 5 to 20%. Held became 0.3 pF, four times sense. A kick of
    up to 8% remained at 2 MS/s and ss_hot in the bias bench, which a 1 pF
    held did not reduce. Its cause was the double hand-over in the next note.
 
 Pump charge set the OTA's Gm at the hand-over
    With the tails at Iref/64, the former 40 fF pump fed them 3.4 times their
    final current, so the OTA's Gm stood three times too high when the loop
-   was handed over, and the first error overshot by 38%. The pump is now
+   was handed over, and the first error overshot by 38%. The pump became
    24 fF, about twice the final tail current.
 
 Replica target high at ff_hot
@@ -265,6 +265,81 @@ Double hand-over from a slow timer
    2 MS/s and ss_hot ended a few per cent low, and periods 30 to 40 lay
    1.03% below the final current. The pump is now 1% larger, which gives
    0.83% there at reltol 1e-4 and 0.88% in the CI run of the bias bench.
+
+Timer crept towards its trip
+   The timer was lifted through an NMOS pass with its gate at vdd, so it
+   rose only towards vdd less a threshold. At ss_cold the run NOR trips at
+   0.528 V, while that pass gave 27 nA at 0.551 V and 2.7 nA at 0.604 V,
+   so 25 to 75 mV separated a clean trip from a stall, against a threshold
+   spread of about 20 mV sigma. The count cap now charges to kick_done
+   through a PMOS during clk_a, from an inverted clk_a, and shares with the
+   timer during clk_b through an NMOS and a PMOS in parallel, so the timer
+   reaches vdd. A PMOS share switch alone moved a fixed charge each step
+   below its threshold and put the hand-over at ss_cold and 2 MS/s at
+   period 35.6. The hand-over now comes 14 to 19 periods after the kick,
+   at period 26.5 at the latest (ss_cold 2 MS/s, mismatch sample 2 of the
+   reference's block bench).
+
+Hand-over kicked the 200 kS/s current
+   Period averages of saved runs showed that the start-up overshoot at
+   200 kS/s came almost whole from the hand-over, with 7 to 13 points in
+   the first period after it. Sense still held a point of the replica's
+   sawtooth, and gate sat alone on 0.5 pF while the tails still carried the
+   last start-up charge. A transmission gate now passes run_n to the bypass
+   only during clk_a, which keeps gate on 5 pF through the first clk_b
+   after the hand-over. The held sample is now 0.6 pF, nine times sense,
+   and the tail charge 28 fF. In the block bench the overshoot at 200 kS/s
+   fell from 4.9% to 1.0% at tt and from 6.7% to 2.0% at ss_cold.
+
+Kick slow at 2 MS/s and ss_cold
+   With gate near 0.7 V the PMOS switches alone shared the kick cap too
+   slowly at 2 MS/s and ss_cold, and the kick took 11 periods. NMOS halves
+   beside XMK2 and XMK3 take the low levels, and the kick now trips at
+   period 6.9 there. A shorter XMK3 was as fast, but it leaked 0.1 nA into
+   gate at ff_hot and lowered the 200 kS/s current by 2%.
+
+Start-up overshoot at ff_hot and 200 kS/s (open)
+   At ff_hot and 200 kS/s the start-up itself overshoots, by 8.2% in the
+   block bench at period 7, before the hand-over, and its target lies about
+   3% above the final current. These attempts failed:
+
+   - The replica's level sampled through held during start-up overshot 24
+     to 33% at 200 kS/s, because the OTA slewed one more period past the
+     target.
+   - The filter's zero kept through start-up, with no bypass after the
+     kick, closed too slowly: periods 30 to 40 at 2 MS/s lay 3.1% low at
+     ss_hot and 3.6% low at ss_cold, and ff_hot still overshot 8.6%.
+   - A tail charge of 12 fF removed the 200 kS/s overshoot at tt and
+     ss_cold but left ss_hot at 2 MS/s 7% low. At 32 fF ff_hot overshot
+     10.1%. The charge dumped at the start of clk_a moved the target up and
+     overshot 21.7 to 32.6%.
+   - A capacitor on the tail bias of 0.5 pF moved every target up by about
+     3 points (ff_hot 9.95%), and 1 pF built the bias too slowly (ff_hot
+     11.9%).
+   - A flag cap of 6 to 10 fF stalled the start-up at half the current at
+     tt and ss_cold, because the kick's copy balances the OTA below the
+     trip. A replica cap of 0.8 or 0.3 pF moved the target by about 15
+     points, and a 1.63 pF pump did not narrow its spread over corners. A
+     kick cap of 0.75 pF raised the off current at tt to 113 nA. A held
+     sample of 1.2 pF left periods 30 to 40 at 2 MS/s and ss_hot 1.07% low.
+
+Bias over periods 30 to 40 under mismatch (open)
+   Mismatch moves the final current by about 2% while the start-up's target
+   stays where it is, and the main loop at 2 MS/s closes with a time
+   constant of about ten periods. In the block bench periods 30 to 40 lay
+   0.84%, 0.65% and 0.52% low in three tt samples and 0.81% high in one
+   ss_cold sample, against the goal of 0.5%. No single shift of the target
+   serves both.
+
+Bias bench stopped on vref at single instants
+   At reltol 1e-3 the bias bench stopped with timestep too small, naming
+   vref, in some runs: at clock edges (mismatch sample 2 at ff_hot at
+   201 us, ss_cold at 221 us, sample 3 at tt at 31 us) and once during the
+   supply ramp. The instants moved with any change to the deck, so options
+   that cleared one case stopped another: a 10 uV vntol, a larger itl4 and
+   maxord 2 did not hold. trtol 1 cleared every case tried but doubled the
+   run time. The bench now runs a stopped rate again with half the maximum
+   step, twice at most, and fails when the finest step stops too.
 
 Clock generator and switches
 ----------------------------

@@ -25,7 +25,7 @@ The OTA is biased from a switched-capacitor reference, Iref = f·Cref·Vref, who
 | sh_boost | PMOS-input gain-boost amplifier for one NMOS cascode |
 | sh_ota | fully differential folded cascode with boosted NMOS cascodes and a 0.6 pF output MIM |
 | sh_cmfb | switched-capacitor common-mode feedback on half of the folding sinks |
-| sh_core | sh_bias, sh_ota and sh_cmfb with wire loads, the block that will be drawn |
+| sh_core | sh_bias, sh_ota and sh_cmfb with wire loads, the block that will be drawn: 74 transistors in 308 fingers, where only the unit fingers that set a ratio are narrow |
 | sh_bootsw | constant-Vgs bootstrapped NMOS switch |
 | sh_sampler | bottom-plate sampling network and flip switches |
 | sh_clkgen | two-phase non-overlap clock generator with an early phi1e |
