@@ -54,13 +54,15 @@ xprobe2 probe 0 cap_cmim w=25.8u l=25.8u
 
 * Set the tolerances for a supply current
 * The bias figures are per cent of a current, so this bench alone runs the simulator's default
-* relative tolerance of 1e-3, which halves its run time against 1e-4. A 10 Tohm path from every
-* node to ground cleared two runs that stopped on vref. At 1 Tohm the leakage into gate and the
-* filter, against the reference OTA's Gm of a few nS, raised the 200 kS/s current by 0.26%.
-.option method=gear reltol=1e-3 rshunt=1e13
+* relative tolerance of 1e-3, which costs about 0.6 of a run at 1e-4. With the default trtol of
+* 7 the start-up overshoot at ss_cold lay 0.21 points from a run at 1e-4, and ngspice stopped
+* with timestep too small on vref at clock edges in some runs. A trtol of 3 brings the figures
+* within 0.06 points and cleared those stops. A 10 Tohm path from every node to ground cleared
+* two earlier stops. At 1 Tohm the leakage into gate and the filter, against the reference
+* OTA's Gm of a few nS, raised the 200 kS/s current by 0.26%.
+.option method=gear reltol=1e-3 rshunt=1e13 trtol=3
 .save i(vcore) v(xref.gate) v(xref.tail_r) v(xref.run) v(xref.timer) v(probe)
-.param share=0.02
-.tran {0.01/fs} {enable+stepped/fs} 0 {share/fs} uic
+.tran {0.01/fs} {enable+stepped/fs} 0 {0.02/fs} uic
 
 * Hand the timing to the control block
 .csparam slow_rate={fs}
@@ -97,35 +99,17 @@ foreach rate $slow $fast
     set stop = $stop_fast
     alterparam fs = $fast
     alterparam stepped = $stop_fast
-    alterparam share = 0.02
     reset
   end
   echo "bias: running $tag, $stop periods from a dead start, reference step at period $span"
   run
 
-  * Rerun a run that stopped short with a finer maximum step, twice at most
-  * ngspice stops with timestep too small on vref at a clock edge in some runs, at instants
-  * that move with any small change to the deck. A finer step passes them, and the figures
-  * of a rerun stay within the tolerance of the others.
-  * Keep the limits in variables, since each run opens a new plot
+  * Refuse a run that stopped short
   let stop_time = $enable + $stop/$rate
-  let stop_limit = stop_time - 1e-3/$rate
-  set stop_at = "$&stop_time"
-  set stop_limit = "$&stop_limit"
-  set share = 0.02
   let last_time = time[length(time) - 1]
-  while last_time < $stop_limit
-    if $share < 0.006
-      echo "Error: the $tag run stopped at $&last_time s, before $stop_at s, at the finest step"
-      quit 1
-    end
-    let finer = $share/2
-    set share = "$&finer"
-    echo "bias: the $tag run stopped at $&last_time s, so it runs again with a maximum step of $share periods"
-    alterparam share = $share
-    reset
-    run
-    let last_time = time[length(time) - 1]
+  if last_time < stop_time - 1e-3/$rate
+    echo "Error: the $tag run stopped at $&last_time s, before $&stop_time s"
+    quit 1
   end
 
   * Write the supply current with its timing, the hand-over and the Cref probe

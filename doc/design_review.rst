@@ -106,12 +106,14 @@ that covers each finding in this project.
        sets its maximum step from the clock period and saves only what it
        measures. Whole-circuit benches measure from period 30. The bias
        bench judges only per-cent figures of a supply current and runs
-       reltol 1e-3 with a 10 Tohm path from every node to ground, which
-       halves its cost. Over the four corners and five mismatch samples its
-       figures at that setting lie within 0.12 percentage points of those
-       at reltol 1e-4 without the path, and the current ratio within 0.003
-       (signoff sim runs of the bias bench at both settings on the same
-       netlists).
+       reltol 1e-3 and trtol 3 with a 10 Tohm path from every node to
+       ground, which costs about 0.6 of a run at reltol 1e-4. After the
+       changes of R4.1 to R4.3, over the four corners and five mismatch
+       samples, its figures lie within 0.13 percentage points of those at
+       reltol 1e-4 without the path, and the current ratio within
+       0.006 (signoff sim runs of the bias bench before this commit, and copies
+       of the same decks at reltol 1e-4). With the default trtol the start-up
+       overshoot at ss_cold lay 0.21 points away.
      - Every deck under benches/, and the CI run's own time.
    * - R2.1
      - The bias bench took its final value from periods 60 to 70 only, so a
@@ -208,11 +210,12 @@ run that shows it.
        I Rb / 2 for each unit of current error, while the start-up ran the
        OTA at a higher pumped current and so did not share it. The tails now
        carry Iref/64 instead of Iref/16 through wider bridges, the tails and
-       loads are larger, the held sample is 0.3 pF so that the hand-over
-       reads no point of the replica's sawtooth, the pump is smaller, and the
-       replica copy is half the source. A latch on the timer makes the
-       hand-over happen once, where a slow threshold crossing had handed the
-       loop over, back and over again. The sizes are in the failure notes.
+       loads are larger, the held sample became 0.3 pF (0.6 pF since R4.3)
+       so that the hand-over reads no point of the replica's sawtooth, the
+       pump is smaller, and the replica copy is half the source. A latch on
+       the timer makes the hand-over happen once, where a slow threshold
+       crossing had handed the loop over, back and over again. The sizes are
+       in the failure notes.
      - The project's mismatch rows of the bias bench and the locked row
        startup_2m_mismatch, over five samples at tt. All are met: start-up
        error at most 0.18%, start-up overshoot at most 5.3%, step overshoot
@@ -260,3 +263,72 @@ a time constant of ten periods or more. No single integrator gain is both
 damped at ss_cold and fast enough at the slow corners, so the filter adds a
 zero near 1/(1.25 T) with a 2 pF capacitor switched once a period between the
 gate and the integral capacitor.
+
+Review of the corners work
+--------------------------
+
+The work that closed the corners on the schematic was reviewed from its diff,
+its netlists and a clean-clone run. Each finding below was repaired as far as
+the rows R4.1 to R4.3 say, and names its run. R4.4, the benches that read
+devices inside sh_core by name, belongs to the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - With the reference's timer held at ground the start-up never hands
+       over, yet every bias figure at tt stays inside its row, because the
+       replica and the pump form an f C V loop of their own. Only the
+       in-period ripple and the missing hand-over show it. The timer was
+       lifted through an NMOS pass with its gate at vdd, so at ss_cold 25 to
+       75 mV separated a clean trip from a stall.
+     - The bias rows could not tell the main loop from the start-up loop
+     - The count cap charges in clk_a through a PMOS and shares with the
+       timer in clk_b through an NMOS and a PMOS, so the timer reaches vdd.
+       The bias bench writes run and timer, prints the hand-over period,
+       and is void when run has not fallen by period 30 or the timer ends
+       more than 50 mV from vdd. It prints the in-period ripple of the core
+       current (twentieth-period averages in periods 60 to 70, outside the
+       two windows with clock edges), held to 1% by the project's rows
+       bias_ripple_200k and bias_ripple_2m and their mismatch rows. It is
+       void when the final current lies outside 0.8 to 1.2 times
+       22.5 f Cref vref, with Cref from a probe of the kit capacitor at the
+       corner.
+     - The bias bench at every corner and sample. With the timer held at
+       ground the run is void ("run never falls through half the
+       supply"), and its ripple reads 8.1% and 3.7%. tests/bias_figures.test
+       covers a run that never hands over, a late hand-over, a timer that
+       ends short, a 3% sawtooth and a scale outside each bound.
+   * - R4.2
+     - The core's transistors came to about 410 fingers against 74
+       schematic devices, which projects CI to about 20,000 CPU-seconds
+       with an unmerged extraction.
+     - Blocks the CPU budget once the core is drawn
+     - The self-cascode upper devices of sh_bias are drawn in 10 um
+       fingers, since no ratio rests on their width. Every unit finger that
+       sets a ratio stays. sh_core now has 308 fingers.
+     - The block table in the README, and the CI run's CPU time.
+   * - R4.3
+     - The binding bias rows sat at their worst corners inside the spread of
+       the tt samples: ratio 9.10 at ff_hot, start-up overshoot 7.5% at
+       ss_cold and 200 kS/s, and periods 30 to 40 at 2 MS/s 0.88% from
+       final at ss_hot against the bench's 1%.
+     - Yield at the corners, and margin for the drawn core
+     - The ratio fell at ff_hot because the self-cascode mirrors' lower
+       devices had only 71 mV on their drains at 200 kS/s, so the branches'
+       drain voltages reached their currents (14% in the vbp branch). The
+       lower devices are now 1 um by 16 um fingers. The start-up overshoot
+       at 200 kS/s came from the hand-over, which now keeps gate on the
+       whole filter through its first clk_b, with a 0.6 pF held sample and
+       a 28 fF tail charge. The failure notes give the sizes and the
+       attempts that failed.
+     - The margin table in the README. The start-up overshoot at ff_hot and
+       200 kS/s and periods 30 to 40 at 2 MS/s over mismatch are still short
+       of their margin, and stand on the pending list with their best
+       figures.

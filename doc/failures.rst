@@ -334,12 +334,19 @@ Bias over periods 30 to 40 under mismatch (open)
 Bias bench stopped on vref at single instants
    At reltol 1e-3 the bias bench stopped with timestep too small, naming
    vref, in some runs: at clock edges (mismatch sample 2 at ff_hot at
-   201 us, ss_cold at 221 us, sample 3 at tt at 31 us) and once during the
-   supply ramp. The instants moved with any change to the deck, so options
+   201 us, ss_cold at 221 us, sample 3 at tt at 31 us) and once at ss_cold
+   during the supply ramp, at 99 ns. In the saved nodes of a stopped run
+   the reference OTA's bridge devices had about 0.25 mV across each. The
+   instants moved with any change to the deck, so options
    that cleared one case stopped another: a 10 uV vntol, a larger itl4 and
-   maxord 2 did not hold. trtol 1 cleared every case tried but doubled the
-   run time. The bench now runs a stopped rate again with half the maximum
-   step, twice at most, and fails when the finest step stops too.
+   maxord 2 did not hold, and a rerun inside the deck does not count, since
+   any ngspice error voids the run. The trapezoidal method ran 20% faster
+   and passed, but rang, and read an in-period ripple of 9.5% at tt where
+   gear reads 0.13%. A trtol of 3 cleared every case tried, and also brought
+   the start-up overshoot at ss_cold within 0.01 points of a run at reltol
+   1e-4, where the default trtol left it 0.21 points away. The reference
+   now also rises with the supply, because with 0.4 V on it over a supply
+   near 0.5 V the run stopped at ss_cold at 99 ns whatever the step.
 
 Clock generator and switches
 ----------------------------
