@@ -56,8 +56,8 @@ xprobe2 probe 0 cap_cmim w=25.8u l=25.8u
 * The bias figures are per cent of a current, so this bench alone runs the simulator's default
 * relative tolerance of 1e-3, which costs about 0.6 of a run at 1e-4. With the default trtol of
 * 7 the start-up overshoot at ss_cold lay 0.21 points from a run at 1e-4, and ngspice stopped
-* with timestep too small on vref at clock edges in some runs. A trtol of 3 brings the figures
-* within 0.06 points and cleared those stops. A 10 Tohm path from every node to ground cleared
+* with timestep too small on vref at clock edges in some runs. A trtol of 3 brings every figure
+* within 0.14 points and cleared those stops. A 10 Tohm path from every node to ground cleared
 * two earlier stops. At 1 Tohm the leakage into gate and the filter, against the reference
 * OTA's Gm of a few nS, raised the 200 kS/s current by 0.26%.
 .option method=gear reltol=1e-3 rshunt=1e13 trtol=3

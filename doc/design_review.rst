@@ -102,18 +102,19 @@ that covers each finding in this project.
      - The default reltol leaves about 0.8 mV of tolerance on an output node,
        above the 0.5 mV settling limit.
      - Costs CI time
-     - Every transient that judges a voltage runs gear with reltol 1e-4,
+     - Every transient that judges a voltage runs gear with reltol 1e-4
+       and trtol 3 (see the failure note on solver stops on vref),
        sets its maximum step from the clock period and saves only what it
        measures. Whole-circuit benches measure from period 30. The bias
        bench judges only per-cent figures of a supply current and runs
        reltol 1e-3 and trtol 3 with a 10 Tohm path from every node to
        ground, which costs about 0.6 of a run at reltol 1e-4. After the
        changes of R4.1 to R4.3, over the four corners and five mismatch
-       samples, its figures lie within 0.13 percentage points of those at
-       reltol 1e-4 without the path, and the current ratio within
-       0.006 (signoff sim runs of the bias bench before this commit, and copies
-       of the same decks at reltol 1e-4). With the default trtol the start-up
-       overshoot at ss_cold lay 0.21 points away.
+       samples, its figures lie within 0.14 percentage points of those at
+       reltol 1e-4 without the path, and the current ratio within 0.006
+       (signoff sim runs of the bias bench, and copies of the same decks at
+       reltol 1e-4 with the default trtol). With the default trtol the
+       bias bench's start-up overshoot at ss_cold lay 0.21 points away.
      - Every deck under benches/, and the CI run's own time.
    * - R2.1
      - The bias bench took its final value from periods 60 to 70 only, so a

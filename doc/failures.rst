@@ -328,7 +328,9 @@ Bias over periods 30 to 40 under mismatch (open)
    stays where it is, and the main loop at 2 MS/s closes with a time
    constant of about ten periods. In the block bench periods 30 to 40 lay
    0.84%, 0.65% and 0.52% low in three tt samples and 0.81% high in one
-   ss_cold sample, against the goal of 0.5%. No single shift of the target
+   ss_cold sample, against the goal of 0.5%. In the bias bench they lie
+   0.62% high and 0.62% low in tt samples 4 and 5, and 0.58% high at ff_hot,
+   where the start-up lands about 3% high. No single shift of the target
    serves both.
 
 Bias bench stopped on vref at single instants
@@ -344,9 +346,12 @@ Bias bench stopped on vref at single instants
    and passed, but rang, and read an in-period ripple of 9.5% at tt where
    gear reads 0.13%. A trtol of 3 cleared every case tried, and also brought
    the start-up overshoot at ss_cold within 0.01 points of a run at reltol
-   1e-4, where the default trtol left it 0.21 points away. The reference
-   now also rises with the supply, because with 0.4 V on it over a supply
-   near 0.5 V the run stopped at ss_cold at 99 ns whatever the step.
+   1e-4, where the default trtol left it 0.21 points away. The same stop
+   then met settle_200k at tt, at reltol 1e-4, 31 us into the run, so every
+   bench now runs trtol 3, which costs about a quarter more timepoints. The
+   reference now also rises with the supply in the bias bench, because with
+   0.4 V on it over a supply near 0.5 V the run stopped at ss_cold at 99 ns
+   whatever the step.
 
 Clock generator and switches
 ----------------------------

@@ -255,25 +255,22 @@ proc reduce {name} {
 proc main {argv} {
     if {[llength $argv] != 2} {error "usage: bias_figures.tcl FILE_200K FILE_2M"}
     lassign [lmap name $argv {reduce $name}] slow fast
-    puts [format "error_200k_pct = %.4f" [dict get $slow error]]
-    puts [format "error_2m_pct = %.4f" [dict get $fast error]]
-    puts [format "overshoot_200k_pct = %.4f" [dict get $slow overshoot]]
-    puts [format "overshoot_2m_pct = %.4f" [dict get $fast overshoot]]
+    dict set slow tag 200k
+    dict set fast tag 2m
+
+    # Print each rate's figures, then the ratio and the final currents
+    foreach {name key digits} {
+        error_%s_pct error 4 overshoot_%s_pct overshoot 4 step_overshoot_%s_pct step_overshoot 4
+        step_%s_pct step 4 handover_%s_periods handover 3 ripple_%s_pct ripple 4
+        scale_%s scale 4 early_%s_pct early 4
+    } {
+        foreach trace [list $slow $fast] {
+            puts [format "[format $name [dict get $trace tag]] = %.${digits}f" [dict get $trace $key]]
+        }
+    }
     puts [format "ratio = %.5f" [expr {[dict get $fast final] / [dict get $slow final]}]]
     puts [format "final_200k_ua = %.5f" [expr {[dict get $slow final] * 1e6}]]
     puts [format "final_2m_ua = %.5f" [expr {[dict get $fast final] * 1e6}]]
-    puts [format "step_overshoot_200k_pct = %.4f" [dict get $slow step_overshoot]]
-    puts [format "step_overshoot_2m_pct = %.4f" [dict get $fast step_overshoot]]
-    puts [format "step_200k_pct = %.4f" [dict get $slow step]]
-    puts [format "step_2m_pct = %.4f" [dict get $fast step]]
-    puts [format "handover_200k_periods = %.3f" [dict get $slow handover]]
-    puts [format "handover_2m_periods = %.3f" [dict get $fast handover]]
-    puts [format "ripple_200k_pct = %.4f" [dict get $slow ripple]]
-    puts [format "ripple_2m_pct = %.4f" [dict get $fast ripple]]
-    puts [format "scale_200k = %.4f" [dict get $slow scale]]
-    puts [format "scale_2m = %.4f" [dict get $fast scale]]
-    puts [format "early_200k_pct = %.4f" [dict get $slow early]]
-    puts [format "early_2m_pct = %.4f" [dict get $fast early]]
 }
 
 # Run when started as a script, and only define the procedures when sourced
