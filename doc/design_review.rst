@@ -301,8 +301,10 @@ devices inside sh_core by name, belongs to the drawn core.
        void when the final current lies outside 0.8 to 1.2 times
        22.5 f Cref vref, with Cref from a probe of the kit capacitor at the
        corner.
-     - The bias bench at every corner and sample. With the timer held at
-       ground the run is void ("run never falls through half the
+     - The bias bench at every corner and sample, where the hand-over comes
+       by period 25.5 and the ripple is at most 0.22% (CI run of d60129f).
+       With the timer held at ground, on the reference before its timer
+       changed, the run is void ("run never falls through half the
        supply"), and its ripple reads 8.1% and 3.7%. tests/bias_figures.test
        covers a run that never hands over, a late hand-over, a timer that
        ends short, a 3% sawtooth and a scale outside each bound.

@@ -47,48 +47,70 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 
 ## Results over the corners
 
-The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci/run` made on a fresh clone of commit f4a87c2. Every figure is a schematic simulation with estimated wire loads, since no block is drawn yet. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C) and ff_hot (1.32 V, 85 °C). signoff/pending lists every row that is not met yet.
+The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci/run` made on a fresh clone of commit d60129f. Every figure is a schematic simulation with estimated wire loads, since no block is drawn yet. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C) and ff_hot (1.32 V, 85 °C). signoff/pending lists every row that is not met yet.
 
 | figure | tt | worst of the four corners | limit | bench |
 |---|---|---|---|---|
-| largest held-sample residual at 2 MS/s | 0.0051 LSB | 0.086 LSB at ss_cold | at most 1 LSB | function |
-| end-of-hold error after a full-scale step, 200 kS/s | 0.0009 mV | 0.022 mV at ff_hot | at most 0.5 mV | settle_200k |
-| end-of-hold error after a full-scale step, 1 MS/s | 0.0007 mV | 0.0047 mV at ss_hot | at most 0.5 mV | settle_1m |
-| end-of-hold error after a full-scale step, 2 MS/s | 0.0041 mV | 0.031 mV at ss_hot | at most 0.5 mV | settle_2m |
-| OTA DC gain in hold, 200 kS/s bias | 70.6 dB | 59.5 dB at ff_hot | at least 55 dB | loop_200k |
-| OTA DC gain in hold, 2 MS/s bias | 69.4 dB | 63.7 dB at ss_hot | at least 55 dB | loop_2m |
-| loop phase margin in hold, 200 kS/s bias | 88.5° | 86.6° at ff_hot | at least 60° | loop_200k |
+| largest held-sample residual at 2 MS/s | 0.0037 LSB | 0.079 LSB at ss_cold | at most 1 LSB | function |
+| end-of-hold error after a full-scale step, 200 kS/s | 0.0009 mV | 0.025 mV at ff_hot | at most 0.5 mV | settle_200k |
+| end-of-hold error after a full-scale step, 1 MS/s | 0.0008 mV | 0.0050 mV at ss_hot | at most 0.5 mV | settle_1m |
+| end-of-hold error after a full-scale step, 2 MS/s | 0.0043 mV | 0.032 mV at ss_hot | at most 0.5 mV | settle_2m |
+| OTA DC gain in hold, 200 kS/s bias | 70.6 dB | 58.5 dB at ff_hot | at least 55 dB | loop_200k |
+| OTA DC gain in hold, 2 MS/s bias | 69.5 dB | 63.8 dB at ss_hot | at least 55 dB | loop_2m |
+| loop phase margin in hold, 200 kS/s bias | 88.5° | 86.5° at ff_hot | at least 60° | loop_200k |
 | loop phase margin in hold, 2 MS/s bias | 88.4° | 88.1° at ff_hot | at least 60° | loop_2m |
-| CMFB phase margin in hold, 200 kS/s bias | 87.5° | 84.7° at ff_hot | at least 45° | loop_200k |
-| CMFB phase margin in hold, 2 MS/s bias | 87.7° | 84.6° at ss_cold | at least 45° | loop_2m |
+| CMFB phase margin in hold, 200 kS/s bias | 87.5° | 84.5° at ff_hot | at least 45° | loop_200k |
+| CMFB phase margin in hold, 2 MS/s bias | 87.8° | 84.7° at ss_cold | at least 45° | loop_2m |
 | input-referred hold noise at 85 °C, an estimate from .noise | 179 µV rms | 190 µV rms at ff_hot | at most 200 µV rms | noise |
-| supply power at 1 MS/s | 26.6 µW | bound at tt only | at most 70 µW (stretch 40 µW) | settle_1m |
-| OTA supply current, 2 MS/s over 200 kS/s | 9.81 | 9.10 at ff_hot | 9 to 11 | bias |
-| bias current error 50 periods after enable, 200 kS/s / 2 MS/s | 0.0096% / 0.062% | 0.035% at ff_hot / 0.22% at ss_hot | at most 5% | bias |
-| bias current overshoot after enable, 200 kS/s / 2 MS/s | 2.9% / 1.7% | 7.5% at ss_cold / 4.3% at ff_hot | at most 10% | bias |
-| bias overshoot after a 5% step of vref, as a share of the step, 200 kS/s / 2 MS/s | 0.55% / 0.99% | 4.4% at ss_cold / 2.9% at ff_hot | at most 10% (the project's own rows) | bias |
+| supply power at 1 MS/s, over the two sampled periods from period 30 | 25.5 µW | bound at tt only | at most 70 µW (stretch 40 µW) | settle_1m |
+| OTA supply current, 2 MS/s over 200 kS/s | 9.90 | 9.84 at ss_hot | 9 to 11 | bias |
+| bias current error 50 periods after enable, 200 kS/s / 2 MS/s | 0.0047% / 0.025% | 0.033% / 0.17% at ff_hot | at most 5% | bias |
+| bias current overshoot after enable, 200 kS/s / 2 MS/s | 1.0% / 0.58% | 8.3% / 3.6% at ff_hot | at most 10% | bias |
+| bias overshoot after a 5% step of vref, as a share of the step, 200 kS/s / 2 MS/s | 0.49% / 0.97% | 5.3% at ss_cold / 2.9% at ff_hot | at most 10% (the project's own rows) | bias |
+| in-period ripple of the bias current, 200 kS/s / 2 MS/s | 0.13% / 0.061% | 0.22% at ss_cold / 0.12% at ff_hot | at most 1% (the project's own rows) | bias |
+| bias current over periods 30 to 40 against its final value, 2 MS/s | −0.11% | +0.58% at ff_hot | within 0.5% (the project's own row, not met) | bias |
+| hand-over of the start-up, in periods after enable, 200 kS/s / 2 MS/s | 21.5 / 22.5 | 24.5 / 25.5 at ss_cold | by period 30, or the run is void | bias |
+| final bias current over 22.5 f·Cref·vref, 200 kS/s / 2 MS/s | 1.027 / 1.017 | 1.019 to 1.027 / 1.003 to 1.017 | 0.8 to 1.2, or the run is void | bias |
 
-The OTA supply current at tt is 3.79 µA at 200 kS/s and 37.2 µA at 2 MS/s. At 2 MS/s, periods 30 to 40 lie within 0.88% of the final current at every corner (worst at ss_hot), against the bias bench's own 1% check, from the currents that the bias runs saved.
+The OTA supply current at tt is 3.71 µA at 200 kS/s and 36.7 µA at 2 MS/s. The bias bench takes Cref at each corner from a probe of the same kit capacitor, and 22.5 is the design's ratio of the core's supply current to Iref. Its ripple figure leaves out the two twentieth-period windows that hold the clock edges, since the OTA's switching charge lands there.
+
+### Margin at the worst corners
+
+A binding row should sit at its worst corner at least three standard deviations of the five tt mismatch samples inside its limit, because the worst corners are also run under mismatch at review. The sigmas come from the tt samples of the same run.
+
+| row | limit | worst corner | figure there | sigma of the tt samples | margin |
+|---|---|---|---|---|---|
+| ota_current_ratio | at least 9 | ss_hot | 9.84 | 0.19 | 4.5 sigma |
+| startup_200k | at most 5% | ff_hot | 0.033% | 0.0068% | over 700 sigma |
+| startup_2m | at most 5% | ff_hot | 0.17% | 0.035% | 137 sigma |
+| ref_loop_200k | at most 10% | ff_hot | 8.3% | 2.65% | 0.64 sigma, short |
+| ref_loop_2m | at most 10% | ff_hot | 3.6% | 1.47% | 4.3 sigma |
+| ref_step_200k | at most 10% of the step | ss_cold | 5.3% | 0.27% | 18 sigma |
+| ref_step_2m | at most 10% of the step | ff_hot | 2.9% | 0.26% | 28 sigma |
+| bias_early_2m (the project's own goal) | within 0.5% | ff_hot | +0.58% | 0.51% | outside, short |
+| settle_2m | at most 0.5 mV | ss_hot | 0.032 mV | 0.0024 mV | about 190 sigma |
+
+The start-up overshoot at ff_hot and 200 kS/s comes from the start-up itself, near period 7, before the hand-over, and its target lies about 3% above the final current there. Over the tt samples the overshoot at 200 kS/s spreads from 0% to 5.6%, because mismatch moves the final current while the start-up's target stays. The same spread moves periods 30 to 40 at 2 MS/s by ±0.62%, against a main loop that closes with a time constant of about ten periods at 2 MS/s. Both stand on the pending list, and doc/failures.rst gives the attempts.
 
 ### Over mismatch
 
-Five fixed-seed mismatch samples run at tt. Every mismatch row is met in every sample. Offset is not bound and is printed for information. The reference gained five devices in this change, which moves every later device's draw, so these samples differ from those of earlier commits.
+Five fixed-seed mismatch samples run at tt. Every locked mismatch row is met in every sample. The project's own row on periods 30 to 40 at 2 MS/s is missed in samples 4 and 5. Offset is not bound and is printed for information.
 
 | figure | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 |
 |---|---|---|---|---|---|
-| end-of-hold error at 2 MS/s (settle_2m) | 0.0045 mV | 0.0038 mV | 0.0028 mV | 0.0053 mV | 0.0068 mV |
-| output offset at 2 MS/s (settle_2m) | −2.37 mV | 1.90 mV | 4.69 mV | −3.56 mV | 4.69 mV |
-| OTA supply current at 2 MS/s (bias) | 36.9 µA | 39.0 µA | 37.8 µA | 36.2 µA | 38.4 µA |
-| ratio of the 2 MS/s and 200 kS/s currents | 9.95 | 9.64 | 9.69 | 9.88 | 9.72 |
-| bias overshoot after enable, 200 kS/s / 2 MS/s | 4.2% / 3.0% | 2.0% / 0.71% | 2.4% / 1.4% | 5.3% / 4.2% | 1.5% / 0.03% |
-| bias error 50 periods after enable, 2 MS/s | 0.014% | 0.098% | 0.091% | 0.077% | 0.18% |
-| overshoot after a 5% vref step, 200 kS/s / 2 MS/s, share of the step | 0.27% / 0.74% | 0.22% / 0.71% | 0.85% / 1.2% | 0.34% / 0.76% | 0.63% / 1.0% |
-
-The 2 MS/s OTA current spreads from −2.6% to +4.8% about its nominal 37.2 µA, against −15% to +14% in the first cut. The reference OTA's degeneration had turned the mismatch of its tails and loads into an offset of about 26 mV sigma at node X, which the start-up's target did not follow. Its tails now carry a quarter of their former current through wider bridges, with larger tails and loads, so the start-up lands near the final current in every sample. Periods 30 to 40 at 2 MS/s lie within 0.86% of the final current in every sample. doc/failures.rst gives the sizes and doc/design_review.rst the review row R3.5.
+| end-of-hold error at 2 MS/s (settle_2m) | 0.0020 mV | 0.0037 mV | 0.0083 mV | 0.0065 mV | 0.0048 mV |
+| output offset at 2 MS/s (settle_2m) | −0.66 mV | 3.95 mV | 3.13 mV | 1.40 mV | 2.50 mV |
+| OTA supply current at 2 MS/s (bias) | 37.8 µA | 36.9 µA | 35.5 µA | 36.0 µA | 38.2 µA |
+| ratio of the 2 MS/s and 200 kS/s currents | 9.79 | 9.95 | 10.16 | 9.78 | 9.68 |
+| bias overshoot after enable, 200 kS/s / 2 MS/s | 4.2% / 2.3% | 0.04% / 0.01% | 0.36% / 0.24% | 5.6% / 3.1% | 0.00% / 0.02% |
+| bias error 50 periods after enable, 2 MS/s | 0.054% | 0.071% | 0.056% | 0.12% | 0.13% |
+| overshoot after a 5% vref step, 200 kS/s / 2 MS/s, share of the step | 0.21% / 0.74% | 0.16% / 0.71% | 0.79% / 1.3% | 0.28% / 0.76% | 0.57% / 1.1% |
+| in-period ripple, 200 kS/s / 2 MS/s | 0.15% / 0.069% | 0.14% / 0.056% | 0.14% / 0.044% | 0.16% / 0.073% | 0.12% / 0.054% |
+| bias over periods 30 to 40 against final, 2 MS/s | +0.31% | −0.39% | −0.24% | +0.62% | −0.62% |
 
 ### Crossed corners
 
-`make crossings` runs each block's shortest bench once at seven corners beyond the locked four: slow and cold at 1.32 V, fast and hot at 1.08 V, fast and cold at both supplies, slow transistors with fast passives (cold and hot), and fast transistors with slow passives. doc/crossings.rst holds the last table, which names the commit of each run. 49 of its 56 cases pass. The reference, loop, noise and settling runs ran on the final netlists before they were committed, so the table marks them 1152e71+changes. The seven failures are the bootstrapped switch's gate oxide, which exceeds vdd by up to 5% for about 0.2 ns at the on edge (at the locked corners too). This case stands on the pending list.
+`make crossings` runs each block's shortest bench once at seven corners beyond the locked four: slow and cold at 1.32 V, fast and hot at 1.08 V, fast and cold at both supplies, slow transistors with fast passives (cold and hot), and fast transistors with slow passives. doc/crossings.rst holds the last table, which names the commit of each run. 49 of its 56 cases pass. The reference, loop, noise and settling runs ran on the final netlists before they were committed, so the table marks them 1152e71+changes. The seven failures are the bootstrapped switch's gate oxide, which exceeds vdd by up to 5% for about 0.2 ns at the on edge (at the locked corners too). This case stands on the pending list. The reference and the bias changed after that table was made, and make crossings was not run again, so its reference, loop, noise and settling rows describe the earlier netlists.
 
 ## Using it
 
@@ -97,7 +119,7 @@ You need ngspice, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-of
 | command | what it does |
 |---|---|
 | `make` | runs the function bench at the typical corner and prints its figures (about 5 minutes) |
-| `make test` | runs the project's own tests, then `signoff run` on each configuration in signoff/ (22 to 26 minutes on eight cores and 7,800 to 8,900 CPU-seconds in the last two clean-clone runs) |
+| `make test` | runs the project's own tests, then `signoff run` on each configuration in signoff/ (18.5 minutes on eight cores and 6,787 CPU-seconds in the last clean-clone run) |
 | `make bench BENCH=settle_2m CORNER=ss_hot` | runs one sign-off bench at one corner |
 | `make block DECK=benches/blocks/clkgen.sp CORNER=ff_cold_low` | runs one bench of the crossings configuration at one of its corners |
 | `make crossings` | runs each block's shortest bench at the seven crossed corners and writes doc/crossings.rst (about 20 minutes on two cores) |
