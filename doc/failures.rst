@@ -165,8 +165,9 @@ Start-up handed over too early at 2 MS/s and ss_hot
    after the kick, with the current still 18% low, and the main loop left
    periods 30 to 40 1.4% from the final, so the bias run was void there. The
    timer then tripped about 19 periods after the kick (0.68 pF), which
-   brought periods 30 to 40 within 0.36%. A larger charge into the OTA tails fixed
-   ss_hot too but raised the 200 kS/s overshoot to 24% at ss_cold.
+   brought periods 30 to 40 within 0.36%. A larger charge into the OTA
+   tails fixed ss_hot too but raised the 200 kS/s overshoot to 24% at
+   ss_cold.
 
 Solver stall in a mismatch sample
    ngspice stopped with "timestep too small", naming vref, at single instants
@@ -287,8 +288,8 @@ Hand-over kicked the 200 kS/s current
    sawtooth, and gate sat alone on 0.5 pF while the tails still carried the
    last start-up charge. A transmission gate now passes run_n to the bypass
    only during clk_a, which keeps gate on 5 pF through the first clk_b
-   after the hand-over. The held sample is now 0.6 pF, nine times sense,
-   and the tail charge 28 fF. In the block bench the overshoot at 200 kS/s
+   after the hand-over. The held sample is now 0.6 pF, twice its former
+   size, and the tail charge 28 fF. In the block bench the overshoot at 200 kS/s
    fell from 4.9% to 1.0% at tt and from 6.7% to 2.0% at ss_cold.
 
 Kick slow at 2 MS/s and ss_cold
@@ -339,8 +340,8 @@ Bias bench stopped on vref at single instants
    201 us, ss_cold at 221 us, sample 3 at tt at 31 us) and once at ss_cold
    during the supply ramp, at 99 ns. In the saved nodes of a stopped run
    the reference OTA's bridge devices had about 0.25 mV across each. The
-   instants moved with any change to the deck, so options
-   that cleared one case stopped another: a 10 uV vntol, a larger itl4 and
+   instants moved with any change to the deck, so options that cleared one
+   case stopped another: a 10 uV vntol, a larger itl4 and
    maxord 2 did not hold, and a rerun inside the deck does not count, since
    any ngspice error voids the run. The trapezoidal method ran 20% faster
    and passed, but rang, and read an in-period ripple of 9.5% at tt where

@@ -20,17 +20,17 @@ set timer_tolerance 0.05
 # Name the ripple's windows: twentieth-period averages in periods 60 to 70, less those with clock edges
 # The core current also carries the OTA's switching charge. Phi2 falls and phi1 rises just after
 # each period starts, and phi1 falls and phi2 rises just after its middle, so windows 0 and 10
-# hold every edge. At tt these two windows raised the ripple from 0.15% to 0.37% at 200 kS/s and
-# from 0.07% to 0.19% at 2 MS/s. The replica's sawtooth, with the timer held at ground, peaks in
-# windows 3 to 4 and 15 to 16.
+# hold every edge. At tt, on the reference before its start-up changes, these two windows raised
+# the ripple from 0.15% to 0.37% at 200 kS/s and from 0.07% to 0.19% at 2 MS/s. The replica's
+# sawtooth, with the timer held at ground, peaks in windows 3 to 4 and 15 to 16.
 set ripple_windows 20
 set ripple_edges {0 10}
 set ripple_first 60
 set ripple_last 70
 
 # Name the scale's bound: the core draws 22.5 Iref (OTA 16.5, two boosters 2.5, bias branches 3.5)
-# The reference OTA's offset and the mirrors' mismatch move the scale too. Mismatch sample 2 at
-# tt reads 1.119 at 200 kS/s and 1.079 at 2 MS/s, so the bound is 20% either way.
+# The reference OTA's offset and the mirrors' mismatch move the scale too. The tt mismatch samples
+# read 0.97 to 1.09 at 200 kS/s, and 1.12 on an earlier reference, so the bound is 20% either way.
 set core_ratio 22.5
 set scale_low 0.8
 set scale_high 1.2

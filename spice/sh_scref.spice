@@ -92,7 +92,7 @@ XMG gate load vdd vdd sg13_lv_pmos w=2u l=4u $ load, equal to its partner
 XMHX x clk_a held vss sg13_lv_nmos w=0.3u l=0.13u $ samples x during clk_a, short for leakage
 XMHB held clk_b held_m vss sg13_lv_nmos w=0.3u l=0.13u $ passes the sample during clk_b
 XMHC held_m run_n sense vss sg13_lv_nmos w=0.3u l=0.13u $ open during start-up
-XCHD held vss cap_cmim w=20u l=20u $ 0.6 pF, nine times sense, so a replica level left on sense moves the first sample by a tenth
+XCHD held vss cap_cmim w=20u l=20u $ 0.6 pF, twice the former 0.3 pF, so a replica level left on sense moves the first sample half as far
 XMRS sense run replica vss sg13_lv_nmos w=0.3u l=0.13u $ off in operation
 
 * Hold the loop dead while disabled
