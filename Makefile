@@ -6,14 +6,29 @@ CORNER ?= tt
 BENCHES ?=
 CORNERS ?=
 
-.PHONY: function test unit signoff bench block crossings clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: function test unit layout extraction picture signoff bench block crossings clean
 
 # Run the function bench at the typical corner
 function:
 	signoff sim signoff/sample_hold.toml function --corner tt
 
-# Run the project's own tests and the sign-off
-test: unit signoff
+# Run the project's own tests, draw and extract the core, and run the sign-off
+test: unit extraction signoff
+
+# Draw the OTA core with Magic, about 2 seconds
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sh_core.tcl
+
+# Extract the drawn core and merge its parallel fingers, about 5 seconds
+extraction: layout
+	signoff extract signoff/core.toml sh_core
+	tclsh scripts/merge_fingers.tcl build/extracted/sh_core.spice build/extracted/sh_core_merged.spice
+
+# Draw the layout picture for the README
+picture: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/sh_core.gds doc/sh_core_layout.png
 
 unit:
 	tclsh tests/all.tcl
