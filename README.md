@@ -126,13 +126,19 @@ You need ngspice, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-of
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which is the one list of figures not met yet and of parts not built yet.
 
+### Merging a drawn block's fingers
+
+`signoff extract` writes every finger of a drawn block as a device of its own, which nearly doubles the CPU time of a whole-circuit transient. `tclsh scripts/merge_fingers.tcl build/extracted/sh_core.spice OUT` writes OUT with each set of parallel fingers as one device, shorted dummies dropped and parallel capacitors summed into one. It prints the devices, capacitors and total capacitance before and after, and it fails on a missing file or a line it cannot read. You then give OUT to signoff as the block's `extracted = "OUT"`.
+
+A merged device keeps its fingers' w and ng and counts them in m, because the kit gives a device of ng fingers the outer fringe capacitance of one finger only. With `-ng` the script writes w and ng summed, as the schematic does, and the device then keeps one finger's outer fringe.
+
 ## Repository
 
 | folder | holds |
 |---|---|
 | spice/ | one block a file |
 | benches/ | the sign-off decks, the next-stage load, benches/blocks/ with one short bench a block, and crossings.toml with the crossed corners |
-| scripts/ | the Tcl measurement scripts and the crossings runner |
+| scripts/ | the Tcl measurement scripts, the crossings runner and the finger merger for extractions |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
 | tests/ | tcltest files, their own inputs in cases/, and the planted faults |
 | doc/ | the design review table, the design failure notes and the crossings table |
