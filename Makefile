@@ -23,7 +23,7 @@ layout:
 
 # Extract the drawn core and merge its parallel fingers, about 5 seconds
 extraction: layout
-	signoff extract signoff/core.toml sh_core
+	signoff extract layout/extraction.toml sh_core
 	tclsh scripts/merge_fingers.tcl build/extracted/sh_core.spice build/extracted/sh_core_merged.spice
 
 # Draw the layout picture for the README

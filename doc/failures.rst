@@ -475,3 +475,39 @@ Start-up nodes after the latch
    main copy of the reference only, it failed at ss_cold. Both copies now
    name them, and the loop and noise benches converge at all eleven
    corners.
+
+Core layout
+-----------
+
+These failures were met while drawing the core with layout/sh_core.tcl. Each
+was found by the sign-off's DRC or LVS on the drawn core, or by Magic itself.
+
+Units overlapped their neighbours
+   The first layout read each unit's source and drain columns from the
+   generator's labels. A unit of two fingers labels only two of its three
+   columns, so the script measured it one finger short and placed the next
+   unit over it. DRC gave 754 contacts on gate poly (Cnt.j) and 263 short
+   contact bars (CntB.a1). The columns now come from the diffusion contacts,
+   named drain and source in turn from the left.
+
+Narrow fingers had too little first metal
+   The generator's Metal1 on a 0.3 um or 0.5 um finger is under 0.09 um²
+   (M1.d). Growing it upwards brought it within 0.14 um of the gate contact
+   (M1.b). It now grows 0.25 um downwards, away from the gate contact.
+
+TopVia1 cuts sat at the pad edge
+   A TopVia1 painted over the whole 1.8 um pad of a capacitor's top plate
+   gave cuts 0.1 um inside the TopMetal1 edge, where 0.42 um is needed
+   (TV1.d). The via is now drawn 0.62 um square in the middle of the pad.
+
+A failed script left a zero exit status
+   Magic reports an error in a batch script and exits with status 0, so a
+   broken script would have left the previous GDS in place. The script now
+   sources itself inside a catch and exits with status 1 on any error. A
+   procedure named snap had also hidden Magic's own snap command.
+
+The extraction needed its own file to exist
+   `signoff extract` on the core's configuration refuses to run while the
+   merged netlist that the configuration names does not exist yet. The
+   extraction now runs on layout/extraction.toml, which names the layout
+   but no extracted netlist.
