@@ -37,7 +37,7 @@ xclk vdd 0 en clk phi1 phi1b phi1e phi1eb phi2 phi2b sh_clkgen
 xcm vdd 0 en vcmi vocm sh_cmgen
 xref vdd 0 en phi1 phi2 vref iref sh_scref
 xsamp vdd 0 vcmi inp inn outp outn phi1 phi1b phi1e bias_sampler_load
-xcore vddcore 0 en iref inp inn outp outn vocm phi1 phi1b phi2 phi2b sh_core
+xcore vddcore 0 en iref inp inn outp outn vocm phi1 phi1b phi2 phi2b vcmfb vcmfb sh_core
 xloadp outp 0 cap_cmim w=25.8u l=25.8u
 xloadn outn 0 cap_cmim w=25.8u l=25.8u
 

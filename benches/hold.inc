@@ -5,7 +5,7 @@
 * decades below the 10 Hz start of the sweeps, where 1e9 H rang near 13 Hz.
 .include ../spice/sh_core.spice
 .include ../spice/sh_scref.spice
-.param edge=0 incm=0.6 flip_ohms=250 vinj=0 iinj=0
+.param edge=0 incm=0.6 flip_ohms=250 vinj=0 iinj=0 vcm=0 icm=0
 .param cunit={25.8*25.8*cap_carea + 4*25.8*40e-18}
 .param reference_volts=0.4 dc_henry=1e15
 
@@ -36,14 +36,18 @@ ltimer xref.timer vdd {dc_henry}
 * The source gate sits 0.3 to 0.5 V below vdd and the OTA's tails one pair gate voltage below
 * vref. Once the tails carried Iref/64, Newton failed at ss_cold without these two, and at
 * ss_cold with bcs passives or ff_cold_high with either one alone. The start-up latch and the
-* inverted clk_b are named on both copies of the reference. Named on one copy only, they left
-* Newton failing at ss_cold, and left out, at ss_cold_high and ss_cold with bcs passives.
+* inverted clk_b are named on every copy of the reference. Named on one of two copies only, they
+* left Newton failing at ss_cold, and left out, at ss_cold_high and ss_cold with bcs passives.
 .nodeset v(xref.x)={reference_volts} v(xref.held)={reference_volts} v(xref.gate)={vdd-0.45} v(xref.bias)={vdd/4} v(iref)={vdd/4} v(xref.tail_x)={reference_volts-0.15} v(xref.tail_r)={reference_volts-0.15}
 .nodeset v(xref.flag)={vdd} v(xref.run)=0 v(xref.run_n)={vdd} v(xref.timer)={vdd} v(xref.latch_p)={vdd} v(xref.clock_b_n)=0
 .nodeset v(inp)={vdd*0.75-incm} v(inn)={vdd*0.75-incm} v(ap)={vdd/2+edge} v(an)={vdd/2-edge}
 
 * core in hold
-xcore vdd 0 en iref inp inn ap an vocm 0 vdd vdd 0 sh_core
+xcore vdd 0 en iref inp inn ap an vocm 0 vdd vdd 0 vcmfb vcmgate sh_core
+
+* common-mode loop injection between the core's vcmfb and vcmgate ports
+vinjc vcmgate vcmfb dc 0 ac {vcm}
+iinjc 0 vcmgate dc 0 ac {icm}
 
 * loop injection between the core outputs and the network
 vinjp bp ap dc 0 ac {vinj/2}
@@ -68,5 +72,7 @@ binn dcinn 0 v=v(bp)-v(shiftp)
 binp dcinp 0 v=v(bn)-v(shiftn)
 linn inn dcinn {dc_henry}
 linp inp dcinp {dc_henry}
+* Hold vcmfb at the CMFB's equilibrium
+* The path sits on the sense side of the cut, and vinjc carries its DC value on to vcmgate.
 bcm dccm 0 v=v(xcore.vbn)+(v(ap)+v(an))/2-v(vocm)
-lcm xcore.vcmfb dccm {dc_henry}
+lcm vcmfb dccm {dc_henry}

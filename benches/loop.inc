@@ -1,49 +1,5 @@
 * Loop bench body, included with fs set
 .include hold.inc
-.param vcm=0 icm=0
-
-* common-mode loop, on a copy of the core built from its blocks and cut at vcmfb
-xrefc vdd 0 en 0 vdd vref irefc sh_scref
-rcrefc xrefc.x 0 {1/(fs*2*cunit)}
-rsharec xrefc.gate xrefc.filter {1/(fs*2*cunit)}
-lsensec xrefc.x xrefc.held {dc_henry}
-ltimerc xrefc.timer vdd {dc_henry}
-xbiasc vdd 0 en irefc cvbp cvbpc cvbnc cvbn cvbb cvfold sh_bias
-xotac vdd 0 cinp cinn cap can cvbp cvbpc cvbnc cvbn cvbb cvfold cota sh_ota
-xcmfbc vdd 0 cap can vocm cvbn csense 0 vdd vdd 0 sh_cmfb
-vinjc cota csense dc 0 ac {vcm}
-iinjc 0 cota dc 0 ac {icm}
-xwc1 cinp 0 cparasitic c=5f
-xwc2 cinn 0 cparasitic c=5f
-xwc3 cap 0 cparasitic c=10f
-xwc4 can 0 cparasitic c=10f
-xwc5 csense 0 cparasitic c=5f
-xwc6 cvbp 0 cparasitic c=10f
-xwc7 cvbpc 0 cparasitic c=10f
-xwc8 cvbn 0 cparasitic c=10f
-xwc9 cvbnc 0 cparasitic c=5f
-xwc10 cvbb 0 cparasitic c=5f
-xwc11 cvfold 0 cparasitic c=5f
-xwc12 irefc 0 cparasitic c=5f
-rcflipp cap cfp {flip_ohms}
-rcflipn can cfn {flip_ohms}
-xccsp cinn cfp cap_cmim w=25.8u l=25.8u
-xccsn cinp cfn cap_cmim w=25.8u l=25.8u
-xccip cinp 0 cparasitic c=15f
-xccin cinn 0 cparasitic c=15f
-xcloadp cap 0 cap_cmim w=25.8u l=25.8u
-xcloadn can 0 cap_cmim w=25.8u l=25.8u
-vcshift cshift 0 {incm-vdd/4}
-bcinn cdcinn 0 v=v(cap)-v(cshift)
-bcinp cdcinp 0 v=v(can)-v(cshift)
-lcinn cinn cdcinn {dc_henry}
-lcinp cinp cdcinp {dc_henry}
-bccm cdccm 0 v=v(cvbn)+(v(cap)+v(can))/2-v(vocm)
-lccm csense cdccm {dc_henry}
-.nodeset v(xrefc.x)={reference_volts} v(xrefc.held)={reference_volts} v(xrefc.gate)={vdd-0.45} v(xrefc.bias)={vdd/4} v(irefc)={vdd/4} v(xrefc.tail_x)={reference_volts-0.15} v(xrefc.tail_r)={reference_volts-0.15}
-.nodeset v(xrefc.flag)={vdd} v(xrefc.run)=0 v(xrefc.run_n)={vdd} v(xrefc.timer)={vdd} v(xrefc.latch_p)={vdd} v(xrefc.clock_b_n)=0
-.nodeset v(cinp)={vdd*0.75-incm} v(cinn)={vdd*0.75-incm} v(cap)={vdd/2} v(can)={vdd/2}
-
 .csparam supply_half={vdd/2}
 .csparam reference_level={reference_volts}
 
@@ -56,46 +12,49 @@ optran 1 1 1 0 1u 0
 * check the operating point
 op
 let common = (v(ap) + v(an))/2 - supply_half
-let common_copy = (v(cap) + v(can))/2 - supply_half
 let cm_offset_mv = 1000*common
-let cm_offset_copy_mv = 1000*common_copy
 echo "cm_offset_mv = $&cm_offset_mv"
-echo "cm_offset_copy_mv = $&cm_offset_copy_mv"
 * An inductor is a short only in a true DC solution.
 let path_volts = abs(v(xref.timer) - v(vdd)) + abs(v(xref.x) - v(xref.held))
-let path_volts = path_volts + abs(v(xrefc.timer) - v(vdd)) + abs(v(xrefc.x) - v(xrefc.held))
 if path_volts > 1e-3
   echo "Error: a DC-path inductor carries voltage, so the operating point is not a DC solution, the run is void"
   quit
 end
-if abs(v(xref.x) - reference_level) > 0.1 | abs(v(xrefc.x) - reference_level) > 0.1
-  echo "Error: a reference is not in regulation, the run is void"
+if abs(v(xref.x) - reference_level) > 0.1
+  echo "Error: the reference is not in regulation, the run is void"
   quit
 end
-if abs(common) > 0.01 | abs(common_copy) > 0.01
+if abs(common) > 0.01
   echo "Error: the output common mode is more than 10 mV from vocm, the run is void"
   quit
 end
 
-* inject voltages, then currents (Middlebrook)
+* inject voltages, then currents (Middlebrook), into each loop alone
+* Both loops run in the one core, so each sweep drives one source. Under mismatch a
+* common-mode source would otherwise move the differential ratios, and the other way round.
 alterparam vinj=1
-alterparam vcm=1
 reset
 ac dec 40 10 1g
 let gain = (v(ap) - v(an))/(v(inp) - v(inn))
 let voltage_ratio = -(v(ap) - v(an))/(v(bp) - v(bn))
-let voltage_ratio_cm = -v(csense)/v(cota)
 alterparam vinj=0
-alterparam vcm=0
 alterparam iinj=1
-alterparam icm=1
 reset
 ac dec 40 10 1g
 let current_diff = i(vinjp) - i(vinjn)
 let current_ratio = current_diff/(1 - current_diff)
+alterparam iinj=0
+alterparam vcm=1
+reset
+ac dec 40 10 1g
+let voltage_ratio_cm = -v(vcmfb)/v(vcmgate)
+alterparam vcm=0
+alterparam icm=1
+reset
+ac dec 40 10 1g
 let current_ratio_cm = i(vinjc)/(1 - i(vinjc))
-let loop = (ac1.voltage_ratio*current_ratio - 1)/(ac1.voltage_ratio + current_ratio + 2)
-let loop_cm = (ac1.voltage_ratio_cm*current_ratio_cm - 1)/(ac1.voltage_ratio_cm + current_ratio_cm + 2)
+let loop = (ac1.voltage_ratio*ac2.current_ratio - 1)/(ac1.voltage_ratio + ac2.current_ratio + 2)
+let loop_cm = (ac3.voltage_ratio_cm*current_ratio_cm - 1)/(ac3.voltage_ratio_cm + current_ratio_cm + 2)
 let gain = ac1.gain
 let gain_mag = db(gain)
 let loop_mag = db(loop)
@@ -136,7 +95,6 @@ echo "pm_deg = $&pm_deg"
 echo "cmfb_pm_deg = $&cmfb_pm_deg"
 
 * gain at a swing extreme
-alterparam iinj=0
 alterparam icm=0
 alterparam vinj=1
 alterparam edge=0.2

@@ -270,8 +270,8 @@ Review of the corners work
 
 The work that closed the corners on the schematic was reviewed from its diff,
 its netlists and a clean-clone run. Each finding below was repaired as far as
-the rows R4.1 to R4.3 say, and names its run. R4.4, the benches that read
-devices inside sh_core by name, belongs to the drawn core.
+its row says, and names its run. R4.4 was repaired on the schematic ahead of
+the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -335,3 +335,22 @@ devices inside sh_core by name, belongs to the drawn core.
        200 kS/s and periods 30 to 40 at 2 MS/s over mismatch are still short
        of their margin, and stand on the pending list with their best
        figures.
+   * - R4.4
+     - The noise bench read gm1, gm2 and gm3 by device path inside sh_core,
+       and the loop benches measured the common-mode loop on a copy of the
+       core built from its blocks. The extracted core renumbers its devices
+       and splits them into fingers.
+     - Would void the noise row and leave the CMFB rows on the schematic
+       once the core is drawn
+     - sh_core brings its common-mode loop out at two ports, vcmfb and
+       vcmgate, which the level above joins. The loop benches inject a
+       voltage and then a current between those ports of the core itself,
+       one source a sweep. The noise bench reads its gm figures on a
+       schematic copy of the core that it builds from the block files, with
+       its own reference and hold network at the core's operating point.
+       The hold network still reads vbn by its net name, which the drawn
+       core labels in its top cell.
+     - loop_200k, loop_2m and noise at all eleven corners. With the
+       core's former wire loads put back, every loop figure at tt equals
+       that of the former copy, and the gm figures equal those read inside
+       the core.

@@ -425,7 +425,10 @@ Parameters inside a behavioural source
 Dead reference in the loop bench at ss_cold
    With the common-mode copy of the core in the same netlist, the operating
    point at ss_cold fell into the reference's dead state. Node sets on the
-   copy's inputs and outputs let it find the live state.
+   copy's inputs and outputs let it find the live state. The loop benches
+   now measure the common-mode loop on the core itself and have no copy.
+   The noise bench's schematic copy, which gives the gm figures, carries the
+   same node sets.
 
 Offset voided the settling runs
    With mismatch the untrimmed offset reached 8 mV, 2% of the input, and the
@@ -472,6 +475,10 @@ Start-up nodes after the latch
    The start-up latch and the inverted clk_b added two nodes to the
    reference. Left out of the nodesets, the loop bench's operating point
    failed at ss_cold_high and at ss_cold with bcs passives. Named on the
-   main copy of the reference only, it failed at ss_cold. Both copies now
-   name them, and the loop and noise benches converge at all eleven
-   corners.
+   main copy of the reference only, it failed at ss_cold. Every copy of the
+   reference now names them. The loop and noise benches then converged at
+   all eleven corners. On the netlists of 01ac6bc the loop benches failed
+   again at ff_cold_high at both rates and at ss_cold with bcs passives at
+   200 kS/s. Since the loop benches lost their copy of the core, they
+   converge at all eleven corners, and so does the noise bench with its new
+   copy.

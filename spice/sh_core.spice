@@ -4,21 +4,10 @@
 .include sh_ota.spice
 .include sh_cmfb.spice
 
-.subckt sh_core vdd vss en iref inp inn outp outn vocm phi1 phi1b phi2 phi2b
+* The common-mode loop leaves the core at vcmfb and comes back at vcmgate, so that a bench
+* can cut it on the drawn core. The level above joins the two ports.
+.subckt sh_core vdd vss en iref inp inn outp outn vocm phi1 phi1b phi2 phi2b vcmfb vcmgate
 XBIAS vdd vss en iref vbp vbpc vbnc vbn vbb vfold sh_bias
-XOTA vdd vss inp inn outp outn vbp vbpc vbnc vbn vbb vfold vcmfb sh_ota
+XOTA vdd vss inp inn outp outn vbp vbpc vbnc vbn vbb vfold vcmgate sh_ota
 XCMFB vdd vss outp outn vocm vbn vcmfb phi1 phi1b phi2 phi2b sh_cmfb
-* wire loads
-XW1 inp vss cparasitic c=5f
-XW2 inn vss cparasitic c=5f
-XW3 outp vss cparasitic c=10f
-XW4 outn vss cparasitic c=10f
-XW5 vcmfb vss cparasitic c=5f
-XW6 vbp vss cparasitic c=10f
-XW7 vbpc vss cparasitic c=10f
-XW8 vbn vss cparasitic c=10f
-XW9 vbnc vss cparasitic c=5f
-XW10 vbb vss cparasitic c=5f
-XW11 vfold vss cparasitic c=5f
-XW12 iref vss cparasitic c=5f
 .ends sh_core

@@ -11,7 +11,7 @@ XCLK vdd vss en clk phi1 phi1b phi1e phi1eb phi2 phi2b sh_clkgen
 XCM vdd vss en vcmi vocm sh_cmgen
 XREF vdd vss en phi1 phi2 vref iref sh_scref
 XSAMP vdd vss vinp vinn vcmi inp inn voutp voutn phi1 phi1b phi1e phi1eb phi2 phi2b sh_sampler
-XCORE vdd vss en iref inp inn voutp voutn vocm phi1 phi1b phi2 phi2b sh_core
+XCORE vdd vss en iref inp inn voutp voutn vocm phi1 phi1b phi2 phi2b vcmfb vcmfb sh_core
 * wire loads
 XW1 phi1 vss cparasitic c=20f
 XW2 phi1b vss cparasitic c=20f

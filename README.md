@@ -25,7 +25,7 @@ The OTA is biased from a switched-capacitor reference, Iref = f·Cref·Vref, who
 | sh_boost | PMOS-input gain-boost amplifier for one NMOS cascode |
 | sh_ota | fully differential folded cascode with boosted NMOS cascodes and a 0.6 pF output MIM |
 | sh_cmfb | switched-capacitor common-mode feedback on half of the folding sinks |
-| sh_core | sh_bias, sh_ota and sh_cmfb with wire loads, the block that will be drawn: 74 transistors in 308 fingers, where only the unit fingers that set a ratio are narrow |
+| sh_core | sh_bias, sh_ota and sh_cmfb, the block that will be drawn, with its common-mode loop brought out at two ports and no wire loads of its own: 74 transistors in 308 fingers, where only the unit fingers that set a ratio are narrow |
 | sh_bootsw | constant-Vgs bootstrapped NMOS switch |
 | sh_sampler | bottom-plate sampling network and flip switches |
 | sh_clkgen | two-phase non-overlap clock generator with an early phi1e |
@@ -45,9 +45,27 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 | vinp, vinn | input | 0.8 Vpp differential, common mode 0.50 to 0.70 V |
 | voutp, voutn | output | held output, common mode vdd/2, into 1 pF per side |
 
+## Ports of sh_core
+
+sh_core is the block that will be drawn and signed off from its extracted netlist. It brings its common-mode loop out at two ports, vcmfb and vcmgate, so that the loop benches can cut that loop on the core itself. sh_top joins the two ports in one net, and so must every other circuit that uses the core.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| en | input | high runs; low takes every bias to its off rail |
+| iref | input | bias current from sh_scref |
+| inp, inn | input | OTA inputs, the top plates of the sampling capacitors |
+| outp, outn | output | OTA outputs, common mode vocm |
+| vocm | input | output common-mode target, vdd/2 |
+| phi1, phi1b, phi2, phi2b | input | CMFB refresh clocks and their complements |
+| vcmfb | output | CMFB output, the common node of the sense capacitors |
+| vcmgate | input | gates of the CMFB-controlled folding sinks, joined to vcmfb |
+
+The loop and noise benches read the bias net vbn inside the core by its name, so the drawn core labels vbn in its top cell. No bench reads a device inside the core. The noise bench takes its gm figures from a schematic copy of the core that it builds from the block files.
+
 ## Results over the corners
 
-The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci/run` made on a fresh clone of commit d60129f. Every figure is a schematic simulation with estimated wire loads, since no block is drawn yet. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C) and ff_hot (1.32 V, 85 °C). signoff/pending lists every row that is not met yet.
+The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci/run` made on a fresh clone of commit d60129f. Every figure is a schematic simulation with estimated wire loads, since no block is drawn yet. sh_core has since lost its own wire loads, which its extraction will carry, and the loop benches now measure the common-mode loop on the core itself. At tt this raised the loop crossovers by about 1% and the CMFB crossovers by about 3%. It lowered the CMFB margins by 0.1°, the loop margins by under 0.02° and the end-of-hold error at 2 MS/s from 0.0043 to 0.0039 mV. The OTA gains, the hold noise and the bias figures moved by under 0.01 dB, 0.01 µV and 0.02 percentage points. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C) and ff_hot (1.32 V, 85 °C). signoff/pending lists every row that is not met yet.
 
 | figure | tt | worst of the four corners | limit | bench |
 |---|---|---|---|---|
