@@ -35,15 +35,17 @@ proc paint_box {layer x1 y1 x2 y2} {
 }
 
 # Set the wiring pitches
-set track_pitch 0.6
+set track_pitch 0.8
 set track_width 0.3
-set spine_pitch 0.8
+set spine_pitch 1.6
 set via_half 0.15
-set unit_gap 1.4
+set unit_spacing 0.8
 set gate_offset 0.6
 
 # Declare the devices: model, finger width, length, drain, gate, source
 # Finger widths and lengths are those of spice/sh_bias, sh_ota, sh_boost and sh_cmfb.
+# The gate column rises beside a unit's last column, which is a source, so each CMFB
+# switch has its quiet side (vcmfb, vbn, vocm, the outputs) as its drain.
 array set device {
     XMEP   {pmos 0.5 0.13 enb en vdd}
     XMEN   {nmos 0.3 0.13 enb en vss}
@@ -107,18 +109,18 @@ array set device {
     XBN3   {nmos 1 1 boostn_mirror boostn_mirror vss}
     XBP4   {nmos 1 1 gatep boostp_mirror vss}
     XBN4   {nmos 1 1 gaten boostn_mirror vss}
-    XS1PN  {nmos 0.3 0.13 refp phi1 vocm}
-    XS1PP  {pmos 0.5 0.13 refp phi1b vocm}
-    XS1NN  {nmos 0.3 0.13 refn phi1 vocm}
-    XS1NP  {pmos 0.5 0.13 refn phi1b vocm}
-    XS2PN  {nmos 0.3 0.13 biasp phi1 vbn}
-    XS2NN  {nmos 0.3 0.13 biasn phi1 vbn}
-    XS3PN  {nmos 0.3 0.13 refp phi2 outp}
-    XS3PP  {pmos 0.5 0.13 refp phi2b outp}
-    XS3NN  {nmos 0.3 0.13 refn phi2 outn}
-    XS3NP  {pmos 0.5 0.13 refn phi2b outn}
-    XS4PN  {nmos 0.3 0.13 biasp phi2 vcmfb}
-    XS4NN  {nmos 0.3 0.13 biasn phi2 vcmfb}
+    XS1PN  {nmos 0.3 0.13 vocm phi1 refp}
+    XS1PP  {pmos 0.5 0.13 vocm phi1b refp}
+    XS1NN  {nmos 0.3 0.13 vocm phi1 refn}
+    XS1NP  {pmos 0.5 0.13 vocm phi1b refn}
+    XS2PN  {nmos 0.3 0.13 vbn phi1 biasp}
+    XS2NN  {nmos 0.3 0.13 vbn phi1 biasn}
+    XS3PN  {nmos 0.3 0.13 outp phi2 refp}
+    XS3PP  {pmos 0.5 0.13 outp phi2b refp}
+    XS3NN  {nmos 0.3 0.13 outn phi2 refn}
+    XS3NP  {pmos 0.5 0.13 outn phi2b refn}
+    XS4PN  {nmos 0.3 0.13 vcmfb phi2 biasp}
+    XS4NN  {nmos 0.3 0.13 vcmfb phi2 biasn}
 }
 
 # Name the mirror partners across the axis
@@ -137,6 +139,42 @@ array set net_partner {
 set left_nets [array names net_partner]
 foreach {left right} [array get net_partner] {
     set net_partner($right) $left
+}
+
+# Order the nets of a channel or of the spines
+# The common-mode nets come first, so their columns stay short, then vss, the bias nets,
+# vdd, the other signals and the clocks last. The supplies shield the bias nets.
+# Alphabetical order had put vcmfb beside vbnc and vcmgate beside vbn, and each clock
+# edge then kicked the bias through about 20 fF.
+set quiet_nets {vcmfb vcmgate vocm}
+set bias_nets {vbp vbpc vbn vbnc vbb vfold iref rtop r1 r2 r3 psrc p2 p3 pd1 pd2 pd3
+    nd1 nd2 nd3 nd4 nd5 nd6 nd7}
+set clock_nets {phi1 phi1b phi2 phi2b}
+proc net_rank {net} {
+    global quiet_nets bias_nets clock_nets
+    if {$net in $quiet_nets} {
+        return 0
+    } elseif {$net eq "vss"} {
+        return 1
+    } elseif {$net in $bias_nets} {
+        return 2
+    } elseif {$net eq "vdd"} {
+        return 3
+    } elseif {$net in $clock_nets} {
+        return 5
+    }
+    return 4
+}
+proc order_nets {nets} {
+    set ranked {}
+    foreach net $nets {
+        lappend ranked [list [net_rank $net] $net]
+    }
+    set ordered {}
+    foreach item [lsort -index 0 -integer [lsort -index 1 $ranked]] {
+        lappend ordered [lindex $item 1]
+    }
+    return $ordered
 }
 
 # Interleave the units of each device evenly
@@ -162,17 +200,18 @@ proc mirror {sequence} {
     global partner
     set mirrored {}
     foreach unit [lreverse $sequence] {
-        set name [lindex $unit 0]
+        lassign $unit name fingers flipped
         if {[info exists partner($name)]} {
             set name $partner($name)
         }
-        lappend mirrored [lreplace $unit 0 0 $name]
+        lappend mirrored [list $name $fingers [expr {$flipped ne "" && $flipped ? 0 : 1}]]
     }
     return $mirrored
 }
 
 # Build a symmetric row from unit counts
-# A unit is {device fingers}. Paired devices sit wholly on the left and mirror to the
+# A unit is {device fingers flipped}; a flipped unit has its drain on the right and its
+# gate column on the left. Paired devices sit wholly on the left and mirror to the
 # right; an unpaired device splits in half, and its odd unit goes to the centre, as do
 # the extra units given.
 proc symmetric_row {fingers counts {extra {}}} {
@@ -193,7 +232,7 @@ proc symmetric_row {fingers counts {extra {}}} {
     foreach name [interleave $left] {
         lappend half [list $name $fingers]
     }
-    return [concat [list [list DUMMY $fingers]] $half $extra $centre [mirror [concat $half $extra]] [list [list DUMMY $fingers]]]
+    return [concat [list [list DUMMY $fingers]] $half $extra $centre [mirror [concat $half $extra]] [list [list DUMMY $fingers 1]]]
 }
 
 # Lay out the rows, bottom to top
@@ -205,7 +244,10 @@ lappend rows [list nmos [symmetric_row 2 {XMR2C 2 XMRC 4 XMR1C 4 XMR3C 2}]]
 lappend rows [list nmos [symmetric_row 2 {XMSP 8 XMCMP 8 XMNB 2} {{XMCMP 1}}]]
 set logic {{XMEN 1} {XMON1 1} {XMON2 1} {XMON3 1} {XMND1 1} {XMND2 1} {XMND3 1} {XMND4 1}}
 set stack {{XMND5 1} {XMND6 1} {XMND7 1} {XMND8 1}}
-set switches {{XS1PN 1} {XS2PN 1} {XS3PN 1} {XS4PN 1} {XBP3 1} {XBP4 1} {XMKP 1}}
+# Order the CMFB switches so that no clocked gate column stands beside vcmfb or vbn
+# Beside phi2 columns on both sides, vcmfb had 6.7 fF to phi2, and the kick at each
+# clock edge raised the OTA current's in-period ripple to 2.6% at 200 kS/s.
+set switches {{XMKP 1} {XS2PN 1} {XS1PN 1} {XS3PN 1} {XBP3 1} {XS4PN 1} {XBP4 1}}
 set cascodes [lrange [symmetric_row 2 {XMCP 4 XMNBC 1} {{XMCP 1}}] 1 end-1]
 lappend rows [list nmos [concat $logic $switches {{DUMMY 2}} $cascodes {{DUMMY 2}} [mirror $switches] $stack]]
 set logic {{XMEP 1} {XMOP1 1} {XMOP2 1} {XMOP3 1} {XS1PP 1} {XS3PP 1} {XBP1 2} {XBP2 2}}
@@ -342,10 +384,13 @@ foreach row $rows {
     lassign $row model units
     set wants($row_index) {}
     # Measure the row
+    # Units stand 0.8 um apart, plus 0.6 um for each gate column between them.
     set placed {}
     set width 0
+    set previous_gate_right 0
     foreach unit $units position [lsearch -all $units *] {
-        lassign $unit name fingers
+        lassign $unit name fingers flipped
+        set flipped [expr {$flipped eq "" ? 0 : $flipped}]
         if {$name eq "DUMMY"} {
             # Size a dummy as its neighbour
             set reference [lindex $units [expr {$position + 1}] 0]
@@ -359,24 +404,33 @@ foreach row $rows {
         set cell [unit_cell $model $finger_width $length $fingers]
         set columns [lindex $cell 1]
         set span [expr {[lindex $columns end 0] - [lindex $columns 0 0]}]
-        lappend placed [list $name $cell $span]
-        set width [expr {$width + $span + $unit_gap}]
+        set gap [expr {$position == 0 ? 0 : $unit_spacing + $gate_offset * ($previous_gate_right + $flipped)}]
+        set width [expr {$width + $gap}]
+        lappend placed [list $name $cell $flipped $width]
+        set width [expr {$width + $span}]
+        set previous_gate_right [expr {!$flipped}]
     }
-    set width [expr {$width - $unit_gap}]
     lappend half_widths [expr {$width / 2.0}]
     # Align every unit's diffusion bottom on the row base
-    set x [expr {-$width / 2.0}]
     set top 0
     foreach item $placed {
-        lassign $item name cell span
+        lassign $item name cell flipped offset
         lassign $cell cellname columns diffusion_low diffusion_high strap_low strap_high
-        set origin_x [on_grid [expr {$x - [lindex $columns 0 0]}]]
+        set origin_x [on_grid [expr {$offset - $width / 2.0 - [lindex $columns 0 0]}]]
         set origin_y [on_grid [expr {$row_base + 1.5 - $diffusion_low}]]
         getcell $cellname child 0 0 parent ${origin_x}um ${origin_y}um
         lassign [unit_nets $name $model] drain gate source
         # Raise each source and drain column
+        # A flipped unit takes its columns from the right, so its drain is on the right.
+        set kinds {}
         foreach column $columns {
-            lassign $column column_x kind
+            lappend kinds [lindex $column 1]
+        }
+        if {$flipped} {
+            set kinds [lreverse $kinds]
+        }
+        foreach column $columns kind $kinds {
+            set column_x [lindex $column 0]
             set net [expr {$kind eq "D" ? $drain : $source}]
             want_track $row_index $net [expr {$origin_x + $column_x}] [expr {$origin_y + $diffusion_high - 0.2}]
         }
@@ -389,15 +443,20 @@ foreach row $rows {
                 paint_box metal1 [expr {$column_x - 0.15}] [expr {$origin_y + $diffusion_low - 0.25}] [expr {$column_x + 0.15}] [expr {$origin_y + $diffusion_low + 0.1}]
             }
         }
-        # Bring the gate strap out past the last column
-        set last_x [expr {$origin_x + [lindex $columns end 0]}]
+        # Bring the gate strap out past the outer column
         set strap_middle [expr {$origin_y + ($strap_low + $strap_high) / 2.0}]
-        paint_box metal1 $last_x [expr {$origin_y + $strap_low}] [expr {$last_x + $gate_offset + $via_half}] [expr {$origin_y + $strap_high}]
-        set gate_x [expr {$last_x + $gate_offset}]
+        if {$flipped} {
+            set edge_x [expr {$origin_x + [lindex $columns 0 0]}]
+            set gate_x [expr {$edge_x - $gate_offset}]
+            paint_box metal1 [expr {$gate_x - $via_half}] [expr {$origin_y + $strap_low}] $edge_x [expr {$origin_y + $strap_high}]
+        } else {
+            set edge_x [expr {$origin_x + [lindex $columns end 0]}]
+            set gate_x [expr {$edge_x + $gate_offset}]
+            paint_box metal1 $edge_x [expr {$origin_y + $strap_low}] [expr {$gate_x + $via_half}] [expr {$origin_y + $strap_high}]
+        }
         paint_box via1 [expr {$gate_x - $via_half}] [expr {$strap_middle - $via_half}] [expr {$gate_x + $via_half}] [expr {$strap_middle + $via_half}]
         want_track $row_index $gate $gate_x [expr {$strap_middle - $via_half}]
         set top [expr {max($top, $origin_y + $strap_high + $via_half)}]
-        set x [expr {$x + $span + $unit_gap}]
     }
     # Draw the tap strip below the row
     set left [expr {-$width / 2.0 - 2.0}]
@@ -425,7 +484,7 @@ foreach row $rows {
             lappend nets [lindex $want 0]
         }
     }
-    set channel_nets($row_index) [lsort $nets]
+    set channel_nets($row_index) [order_nets $nets]
     set row_base [expr {$row_base + [llength $nets] * $track_pitch + 1.5}]
     incr row_index
 }
@@ -442,7 +501,7 @@ set cap_nets {}
 foreach capacitor $capacitors {
     lappend cap_nets [lindex $capacitor 2] [lindex $capacitor 3]
 }
-set cap_nets [lsort -unique $cap_nets]
+set cap_nets [order_nets [lsort -unique $cap_nets]]
 set channel_nets($cap_channel) $cap_nets
 set channel_base($cap_channel) $cap_channel_base
 set cap_base [expr {$cap_channel_base + [llength $cap_nets] * $track_pitch + 4.5}]
@@ -487,7 +546,7 @@ foreach channel [array names channel_nets] {
     }
 }
 set spine_index 0
-foreach net [lsort [dict keys $uses]] {
+foreach net [order_nets [dict keys $uses]] {
     if {[llength [dict get $uses $net]] < 2 || [info exists spine_x($net)]} {
         continue
     }
