@@ -57,10 +57,11 @@ xprobe2 probe 0 cap_cmim w=25.8u l=25.8u
 * relative tolerance of 1e-3, which costs about 0.6 of a run at 1e-4. With the default trtol of
 * 7 the start-up overshoot at ss_cold lay 0.21 points from a run at 1e-4, and ngspice stopped
 * with timestep too small on vref at clock edges in some runs. A trtol of 3 brings every figure
-* within 0.14 points and cleared those stops. A 10 Tohm path from every node to ground cleared
-* two earlier stops. At 1 Tohm the leakage into gate and the filter, against the reference
-* OTA's Gm of a few nS, raised the 200 kS/s current by 0.26%.
-.option method=gear reltol=1e-3 rshunt=1e13 trtol=3
+* within 0.14 points and cleared those stops. On the drawn core a stop came back at ff_hot in
+* the second period after enable, and a trtol of 2 clears it at no extra cost. A 10 Tohm path
+* from every node to ground cleared two earlier stops. At 1 Tohm the leakage into gate and the
+* filter, against the reference OTA's Gm of a few nS, raised the 200 kS/s current by 0.26%.
+.option method=gear reltol=1e-3 rshunt=1e13 trtol=2
 .save i(vcore) v(xref.gate) v(xref.tail_r) v(xref.run) v(xref.timer) v(probe)
 .tran {0.01/fs} {enable+stepped/fs} 0 {0.02/fs} uic
 

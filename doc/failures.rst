@@ -519,3 +519,22 @@ The extraction needed its own file to exist
    extraction now runs on layout/extraction.toml, which names the layout
    but no extracted netlist.
 
+
+Clock edges kicked the common-mode loop
+   On the first extraction the bias bench's in-period ripple of the OTA
+   current was 2.6% at 200 kS/s and 2.3% at 2 MS/s at tt, against 0.13%
+   and 0.06% on the schematic. vcmfb had 6.7 fF to phi2, from the gate
+   columns of the CMFB switches beside it, and the channels in name order
+   put vcmgate beside vbn with 20 fF. Each clock edge moved vcmfb by 14 mV
+   and vbn by 12 mV, and the common-mode loop took about a microsecond to
+   recover. The channels now order the common-mode nets first, the bias
+   nets between vss and vdd and the clocks last. The switches stand so that
+   no clocked gate column is beside vcmfb or vbn, and each switch has its
+   quiet side away from its gate column. vcmfb now has 0.17 fF to phi2,
+   and the ripple is 0.11% and 0.08% at tt.
+
+A solver stop on vref came back on the drawn core
+   The bias bench at ff_hot stopped with timestep too small on vref 10.9 us
+   into the 200 kS/s run, in the second period after enable. A trtol of 2
+   cleared it with the same CPU time, while a reltol of 1e-4 also cleared
+   it and took 48% longer. The bias bench now runs trtol 2.

@@ -621,6 +621,13 @@ foreach net $ports {
     incr index
 }
 
+# Label the inner nets that benches read by name
+foreach net {vbn} {
+    lassign $port_place($net) x1 y1 x2 y2
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    label $net c metal3
+}
+
 # Write the layout
 select top cell
 gds write $output

@@ -25,7 +25,7 @@ The OTA is biased from a switched-capacitor reference, Iref = f·Cref·Vref, who
 | sh_boost | PMOS-input gain-boost amplifier for one NMOS cascode |
 | sh_ota | fully differential folded cascode with boosted NMOS cascodes and a 0.6 pF output MIM |
 | sh_cmfb | switched-capacitor common-mode feedback on half of the folding sinks |
-| sh_core | sh_bias, sh_ota and sh_cmfb, the block that will be drawn, with its common-mode loop brought out at two ports and no wire loads of its own: 74 transistors in 308 fingers, where only the unit fingers that set a ratio are narrow |
+| sh_core | sh_bias, sh_ota and sh_cmfb, the drawn block, with its common-mode loop brought out at two ports: 74 transistors in 308 fingers, where only the unit fingers that set a ratio are narrow |
 | sh_bootsw | constant-Vgs bootstrapped NMOS switch |
 | sh_sampler | bottom-plate sampling network and flip switches |
 | sh_clkgen | two-phase non-overlap clock generator with an early phi1e |
@@ -47,7 +47,7 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 
 ## Ports of sh_core
 
-sh_core is the block that will be drawn and signed off from its extracted netlist. It brings its common-mode loop out at two ports, vcmfb and vcmgate, so that the loop benches can cut that loop on the core itself. sh_top joins the two ports in one net, and so must every other circuit that uses the core.
+sh_core is drawn and signed off from its extracted netlist. It brings its common-mode loop out at two ports, vcmfb and vcmgate, so that the loop benches can cut that loop on the core itself. sh_top joins the two ports in one net, and so must every other circuit that uses the core.
 
 | port | direction | function |
 |---|---|---|
@@ -62,6 +62,26 @@ sh_core is the block that will be drawn and signed off from its extracted netlis
 | vcmgate | input | gates of the CMFB-controlled folding sinks, joined to vcmfb |
 
 The loop and noise benches read the bias net vbn inside the core by its name, so the drawn core labels vbn in its top cell. No bench reads a device inside the core. The noise bench takes its gm figures from a schematic copy of the core that it builds from the block files.
+
+## Layout of sh_core
+
+![Layout of sh_core](doc/sh_core_layout.png)
+
+layout/sh_core.tcl draws the core with the kit's Magic device generators, and `make layout` writes build/layout/sh_core.gds, which is not committed. The picture comes from `make picture`, which draws that GDS with KLayout's Python module. The core is about 44,000 µm², most of it wiring.
+
+The devices stand in seven rows of units, NMOS below and PMOS above, with the capacitors in a band at the top. Each row has a tap strip below it, and each PMOS row lies in one n-well. Source, drain and gate columns rise on Metal2 to one Metal3 track per net in the channel above the row, and Metal4 spines at both sides join a net's tracks across channels. Everything is placed about one vertical axis: the p-side branch and its booster on the left, the n-side on the right, each unit on the right mirrored.
+
+| part | how it is drawn |
+|---|---|
+| input pair | four units of two fingers in the order A B B A, with a dummy at each end |
+| ratioed mirrors | each row of one gate net interleaves its devices' two-finger units evenly over both halves, with a dummy at each end |
+| reference mirrors | the 16 um lower devices and their upper devices in two rows of their own, interleaved the same way |
+| output branches and boosters | wholly on their own side, mirrored unit for unit about the axis |
+| CMFB capacitors | the sense and refresh pairs are equal units placed symmetrically about the 0.6 pF output capacitor |
+| channels | the common-mode nets first, then vss, the bias nets, vdd, the other signals and the clocks, so that the supplies shield the bias |
+| ports | labelled on their Metal3 tracks in the top cell; vbn is labelled too, since the hold network reads it |
+
+`make extraction` runs `signoff extract` on layout/extraction.toml, which writes Magic's flat netlist with each finger as a device, and then scripts/merge_fingers.tcl, which merges each device's parallel fingers into one. Both configurations sign off on the merged netlist, which keeps all of Magic's wiring capacitance. signoff/core.toml holds the core's DRC, LVS and extraction and its one row, the hold-loop phase margin at the 2 MS/s bias on the extracted core. Its planted fault, tests/faults/core_cascode_gate_wrong_net.patch, straps the n-side cascode's gate to the p-side booster in the layout script, and LVS catches it.
 
 ## Results over the corners
 
@@ -132,13 +152,16 @@ Five fixed-seed mismatch samples run at tt. Every locked mismatch row is met in 
 
 ## Using it
 
-You need ngspice, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff`, which is installed on the project's machines and is not part of this repository.
+You need ngspice, Magic, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff`, which is installed on the project's machines and is not part of this repository.
 
 | command | what it does |
 |---|---|
 | `make` | runs the function bench at the typical corner and prints its figures (about 5 minutes) |
 | `make test` | runs the project's own tests, then `signoff run` on each configuration in signoff/ (18.5 minutes on eight cores and 6,787 CPU-seconds in the last clean-clone run) |
-| `make bench BENCH=settle_2m CORNER=ss_hot` | runs one sign-off bench at one corner |
+| `make layout` | draws sh_core with Magic into build/layout/sh_core.gds (about 2 seconds) |
+| `make extraction` | draws and extracts sh_core and merges its fingers into build/extracted/sh_core_merged.spice (about 5 seconds) |
+| `make picture` | redraws doc/sh_core_layout.png from the layout, with KLayout's Python module in `$PYTHON_EXE` |
+| `make bench BENCH=settle_2m CORNER=ss_hot` | runs one sign-off bench at one corner, on the extraction that is already built |
 | `make block DECK=benches/blocks/clkgen.sp CORNER=ff_cold_low` | runs one bench of the crossings configuration at one of its corners |
 | `make crossings` | runs each block's shortest bench at the seven crossed corners and writes doc/crossings.rst (about 20 minutes on two cores) |
 
