@@ -114,7 +114,12 @@ that covers each finding in this project.
        reltol 1e-4 without the path, and the current ratio within 0.006
        (signoff sim runs of the bias bench, and copies of the same decks at
        reltol 1e-4 with the default trtol). With the default trtol the
-       bias bench's start-up overshoot at ss_cold lay 0.21 points away.
+       bias bench's start-up overshoot at ss_cold lay 0.21 points away. On
+       the drawn core the bias bench runs trtol 2, which cleared a solver
+       stop at ff_hot. There, over the four corners, its figures lie within
+       0.091 percentage points of copies of the same decks at reltol 1e-4
+       with the default trtol and no path, and the ratio within 0.003. The
+       mismatch samples were not rerun on the drawn core.
      - Every deck under benches/, and the CI run's own time.
    * - R2.1
      - The bias bench took its final value from periods 60 to 70 only, so a
