@@ -18,8 +18,14 @@ function:
 test: unit extraction signoff
 
 # Draw the OTA core with Magic, about 2 seconds
+# Magic echoes every box it paints, so its output goes to a log and only the script's own
+# lines are printed.
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sh_core.tcl
+	@mkdir -p build/layout
+	@echo "make: drawing sh_core with Magic, log in build/layout/sh_core.log"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/sh_core.tcl > build/layout/sh_core.log 2>&1 \
+		|| { tail -20 build/layout/sh_core.log; exit 1; }
+	@grep "^layout:" build/layout/sh_core.log
 
 # Extract the drawn core and merge its parallel fingers, about 5 seconds
 extraction: layout

@@ -320,8 +320,13 @@ the drawn core.
      - Blocks the CPU budget once the core is drawn
      - The self-cascode upper devices of sh_bias are drawn in 10 um
        fingers, since no ratio rests on their width. Every unit finger that
-       sets a ratio stays. sh_core now has 308 fingers.
-     - The block table in the README, and the CI run's CPU time.
+       sets a ratio stays. sh_core now has 308 fingers. The drawn core's
+       extraction merges each device's parallel fingers into one, so the
+       whole-circuit benches simulate its 74 devices with Magic's wiring
+       capacitance.
+     - The block table in the README, and the CI run's CPU time: 8,074
+       CPU-seconds and 22.4 minutes on eight cores in the clean-clone run
+       of 1a9c52d, on the extracted core.
    * - R4.3
      - The binding bias rows sat at their worst corners inside the spread of
        the tt samples: ratio 9.10 at ff_hot, start-up overshoot 7.5% at

@@ -44,8 +44,8 @@ set gate_offset 0.6
 
 # Declare the devices: model, finger width, length, drain, gate, source
 # Finger widths and lengths are those of spice/sh_bias, sh_ota, sh_boost and sh_cmfb.
-# The gate column rises beside a unit's last column, which is a source, so each CMFB
-# switch has its quiet side (vcmfb, vbn, vocm, the outputs) as its drain.
+# A one-finger unit's gate column rises beside its source, so each CMFB switch has its
+# quiet side (vcmfb, vbn, vocm, the outputs) as its drain.
 array set device {
     XMEP   {pmos 0.5 0.13 enb en vdd}
     XMEN   {nmos 0.3 0.13 enb en vss}
