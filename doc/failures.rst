@@ -538,3 +538,11 @@ A solver stop on vref came back on the drawn core
    into the 200 kS/s run, in the second period after enable. A trtol of 2
    cleared it with the same CPU time, while a reltol of 1e-4 also cleared
    it and took 48% longer. The bias bench now runs trtol 2.
+
+The two branches saw different wiring
+   With the signal tracks in name order, foldn had enb beside it and foldp
+   had foldn, so the n-side folding node carried 111 fF of wiring against
+   92 fF on the p side, and biasn 37 fF against 28 fF. The signals of the
+   two branches now stand in pairs, p beside n, and the enable nets beside
+   vdd. The folding nodes now carry 94 and 96 fF, and no pair differs by
+   more than 9 fF.

@@ -143,9 +143,10 @@ foreach {left right} [array get net_partner] {
 
 # Order the nets of a channel or of the spines
 # The common-mode nets come first, so their columns stay short, then vss, the bias nets,
-# vdd, the other signals and the clocks last. The supplies shield the bias nets.
-# Alphabetical order had put vcmfb beside vbnc and vcmgate beside vbn, and each clock
-# edge then kicked the bias through about 20 fF.
+# vdd, the enable nets, the other signals and the clocks last. The supplies shield the
+# bias nets. The signals of the two branches stand in pairs, p beside n, so that both
+# members of a pair see the same neighbours. Alphabetical order had put vcmfb beside vbnc
+# and vcmgate beside vbn, and each clock edge then kicked the bias through about 20 fF.
 set quiet_nets {vcmfb vcmgate vocm}
 set bias_nets {vbp vbpc vbn vbnc vbb vfold iref rtop r1 r2 r3 psrc p2 p3 pd1 pd2 pd3
     nd1 nd2 nd3 nd4 nd5 nd6 nd7}
@@ -160,19 +161,31 @@ proc net_rank {net} {
         return 2
     } elseif {$net eq "vdd"} {
         return 3
+    } elseif {$net in {en enb}} {
+        return 4
     } elseif {$net in $clock_nets} {
-        return 5
+        return 6
     }
-    return 4
+    return 5
 }
 proc order_nets {nets} {
+    global net_partner left_nets
     set ranked {}
     foreach net $nets {
-        lappend ranked [list [net_rank $net] $net]
+        # Key a pair by its p-side name, p first
+        set key "0 $net"
+        if {[info exists net_partner($net)]} {
+            if {$net in $left_nets} {
+                set key "1 $net 0"
+            } else {
+                set key "1 $net_partner($net) 1"
+            }
+        }
+        lappend ranked [list [net_rank $net] $key $net]
     }
     set ordered {}
     foreach item [lsort -index 0 -integer [lsort -index 1 $ranked]] {
-        lappend ordered [lindex $item 1]
+        lappend ordered [lindex $item 2]
     }
     return $ordered
 }
