@@ -78,7 +78,7 @@ The devices stand in seven rows of units, NMOS below and PMOS above, with the ca
 | reference mirrors | the 16 um lower devices and their upper devices in two rows of their own, interleaved the same way |
 | output branches and boosters | wholly on their own side, mirrored unit for unit about the axis |
 | CMFB capacitors | the sense and refresh pairs are equal units placed symmetrically about the 0.6 pF output capacitor |
-| channels | the common-mode nets first, then vss, the bias nets, vdd, the other signals and the clocks, so that the supplies shield the bias |
+| channels | the common-mode nets first, then vss, the bias nets, vdd, the enable nets, the branch signals in p and n pairs, and the clocks, so that the supplies shield the bias and both branches see the same wiring |
 | ports | labelled on their Metal3 tracks in the top cell; vbn is labelled too, since the hold network reads it |
 
 `make extraction` runs `signoff extract` on layout/extraction.toml, which writes Magic's flat netlist with each finger as a device, and then scripts/merge_fingers.tcl, which merges each device's parallel fingers into one. Both configurations sign off on the merged netlist, which keeps all of Magic's wiring capacitance. signoff/core.toml holds the core's DRC, LVS and extraction and its one row, the hold-loop phase margin at the 2 MS/s bias on the extracted core. Its planted fault, tests/faults/core_cascode_gate_wrong_net.patch, straps the n-side cascode's gate to the p-side booster in the layout script, and LVS catches it.
