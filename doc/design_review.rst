@@ -116,10 +116,11 @@ that covers each finding in this project.
        reltol 1e-4 with the default trtol). With the default trtol the
        bias bench's start-up overshoot at ss_cold lay 0.21 points away. On
        the drawn core the bias bench runs trtol 2, which cleared a solver
-       stop at ff_hot. There, over the four corners, its figures lie within
-       0.091 percentage points of copies of the same decks at reltol 1e-4
-       with the default trtol and no path, and the ratio within 0.003. The
-       mismatch samples were not rerun on the drawn core.
+       stop at ff_hot. On the layout of 1a9c52d, over the four corners, its
+       figures lie within 0.091 percentage points of copies of the same
+       decks at reltol 1e-4 with the default trtol and no path, and the
+       ratio within 0.003. The mismatch samples were not rerun on the drawn
+       core.
      - Every deck under benches/, and the CI run's own time.
    * - R2.1
      - The bias bench took its final value from periods 60 to 70 only, so a
@@ -324,9 +325,9 @@ the drawn core.
        extraction merges each device's parallel fingers into one, so the
        whole-circuit benches simulate its 74 devices with Magic's wiring
        capacitance.
-     - The block table in the README, and the CI run's CPU time: 8,074
-       CPU-seconds and 22.4 minutes on eight cores in the clean-clone run
-       of 1a9c52d, on the extracted core.
+     - The block table in the README, and the CI run's CPU time: 6,639
+       CPU-seconds and 17.5 minutes on eight cores in the clean-clone run
+       of 3de0c39, on the extracted core.
    * - R4.3
      - The binding bias rows sat at their worst corners inside the spread of
        the tt samples: ratio 9.10 at ff_hot, start-up overshoot 7.5% at

@@ -67,7 +67,7 @@ The loop and noise benches read the bias net vbn inside the core by its name, so
 
 ![Layout of sh_core](doc/sh_core_layout.png)
 
-layout/sh_core.tcl draws the core with the kit's Magic device generators, and `make layout` writes build/layout/sh_core.gds, which is not committed. The picture comes from `make picture`, which draws that GDS with KLayout's Python module. The core is about 44,000 µm², most of it wiring.
+layout/sh_core.tcl draws the core with the kit's Magic device generators, and `make layout` writes build/layout/sh_core.gds, which is not committed. The picture comes from `make picture`, which draws that GDS with KLayout's Python module. The core is about 44,500 µm², most of it wiring.
 
 The devices stand in seven rows of units, NMOS below and PMOS above, with the capacitors in a band at the top. Each row has a tap strip below it, and each PMOS row lies in one n-well. Source, drain and gate columns rise on Metal2 to one Metal3 track per net in the channel above the row, and Metal4 spines at both sides join a net's tracks across channels. Everything is placed about one vertical axis: the p-side branch and its booster on the left, the n-side on the right, each unit on the right mirrored.
 
@@ -85,36 +85,36 @@ The devices stand in seven rows of units, NMOS below and PMOS above, with the ca
 
 ## Results over the corners
 
-The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci/run` made on a fresh clone of commit 1a9c52d. sh_core is simulated from its extracted layout, Magic's extraction with its parallel fingers merged. The reference, sampler, clock generator and common-mode generator are schematics with estimated wire loads, which is why signoff prints "met on the schematic" for each row. The noise row is the specification's estimate from .noise, measured on the extracted core; its gm figures come from a schematic copy of the core that the noise bench builds. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C) and ff_hot (1.32 V, 85 °C). signoff/pending lists every row that is not met yet.
+The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci/run` made on a fresh clone of commit 3de0c39. sh_core is simulated from its extracted layout, Magic's extraction with its parallel fingers merged. The reference, sampler, clock generator and common-mode generator are schematics with estimated wire loads, which is why signoff prints "met on the schematic" for each row. The noise row is the specification's estimate from .noise, measured on the extracted core; its gm figures come from a schematic copy of the core that the noise bench builds. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C) and ff_hot (1.32 V, 85 °C). signoff/pending lists every row that is not met yet.
 
 | figure | tt | worst of the four corners | limit | bench |
 |---|---|---|---|---|
-| largest held-sample residual at 2 MS/s | 0.0044 LSB | 0.097 LSB at ss_cold | at most 1 LSB | function |
-| end-of-hold error after a full-scale step, 200 kS/s | 0.0009 mV | 0.024 mV at ff_hot | at most 0.5 mV | settle_200k |
-| end-of-hold error after a full-scale step, 1 MS/s | 0.0011 mV | 0.0073 mV at ss_hot | at most 0.5 mV | settle_1m |
-| end-of-hold error after a full-scale step, 2 MS/s | 0.0069 mV | 0.045 mV at ss_hot | at most 0.5 mV | settle_2m |
+| largest held-sample residual at 2 MS/s | 0.0045 LSB | 0.095 LSB at ss_cold | at most 1 LSB | function |
+| end-of-hold error after a full-scale step, 200 kS/s | 0.0004 mV | 0.022 mV at ff_hot | at most 0.5 mV | settle_200k |
+| end-of-hold error after a full-scale step, 1 MS/s | 0.0013 mV | 0.0074 mV at ss_hot | at most 0.5 mV | settle_1m |
+| end-of-hold error after a full-scale step, 2 MS/s | 0.0070 mV | 0.045 mV at ss_hot | at most 0.5 mV | settle_2m |
 | OTA DC gain in hold, 200 kS/s bias | 70.6 dB | 58.5 dB at ff_hot | at least 55 dB | loop_200k |
 | OTA DC gain in hold, 2 MS/s bias | 69.5 dB | 63.8 dB at ss_hot | at least 55 dB | loop_2m |
-| loop phase margin in hold, 200 kS/s bias | 86.4° | 83.0° at ff_hot | at least 60° | loop_200k |
-| loop phase margin in hold, 2 MS/s bias | 86.8° | 86.0° at ff_hot | at least 60° | loop_2m, and core.toml's ota_pm_2m |
-| CMFB phase margin in hold, 200 kS/s bias | 86.5° | 83.7° at ff_hot | at least 45° | loop_200k |
-| CMFB phase margin in hold, 2 MS/s bias | 87.4° | 86.1° at ss_cold | at least 45° | loop_2m |
-| input-referred hold noise at 85 °C, an estimate from .noise | 176 µV rms | 187 µV rms at ff_hot | at most 200 µV rms | noise |
+| loop phase margin in hold, 200 kS/s bias | 86.5° | 83.0° at ff_hot | at least 60° | loop_200k |
+| loop phase margin in hold, 2 MS/s bias | 86.8° | 86.1° at ff_hot | at least 60° | loop_2m, and core.toml's ota_pm_2m |
+| CMFB phase margin in hold, 200 kS/s bias | 86.6° | 83.9° at ff_hot | at least 45° | loop_200k |
+| CMFB phase margin in hold, 2 MS/s bias | 87.5° | 86.1° at ss_cold | at least 45° | loop_2m |
+| input-referred hold noise at 85 °C, an estimate from .noise | 176 µV rms | 186 µV rms at ff_hot | at most 200 µV rms | noise |
 | supply power at 1 MS/s, over the two sampled periods from period 30 | 25.6 µW | bound at tt only | at most 70 µW (stretch 40 µW) | settle_1m |
 | OTA supply current, 2 MS/s over 200 kS/s | 9.90 | 9.83 at ss_hot | 9 to 11 | bias |
-| bias current error 50 periods after enable, 200 kS/s / 2 MS/s | 0.0038% / 0.020% | 0.026% / 0.18% at ff_hot | at most 5% | bias |
-| bias current overshoot after enable, 200 kS/s / 2 MS/s | 1.0% / 0.67% | 8.4% / 3.7% at ff_hot | at most 10% | bias |
+| bias current error 50 periods after enable, 200 kS/s / 2 MS/s | 0.0033% / 0.021% | 0.025% / 0.17% at ff_hot | at most 5% | bias |
+| bias current overshoot after enable, 200 kS/s / 2 MS/s | 1.0% / 0.66% | 8.4% / 3.7% at ff_hot | at most 10% | bias |
 | bias overshoot after a 5% step of vref, as a share of the step, 200 kS/s / 2 MS/s | 0.50% / 1.0% | 5.3% at ss_cold / 2.9% at ff_hot | at most 10% (the project's own rows) | bias |
-| in-period ripple of the bias current, 200 kS/s / 2 MS/s | 0.11% / 0.069% | 0.28% / 0.13% at ss_cold | at most 1% (the project's own rows) | bias |
-| bias current over periods 30 to 40 against its final value, 2 MS/s | −0.093% | +0.61% at ff_hot | within 0.5% (the project's own row, not met) | bias |
+| in-period ripple of the bias current, 200 kS/s / 2 MS/s | 0.11% / 0.047% | 0.26% / 0.13% at ss_cold | at most 1% (the project's own rows) | bias |
+| bias current over periods 30 to 40 against its final value, 2 MS/s | −0.096% | +0.60% at ff_hot | within 0.5% (the project's own row, not met) | bias |
 | hand-over of the start-up, in periods after enable, 200 kS/s / 2 MS/s | 21.5 / 22.5 | 24.5 / 25.5 at ss_cold | by period 30, or the run is void | bias |
 | final bias current over 22.5 f·Cref·vref, 200 kS/s / 2 MS/s | 1.026 / 1.016 | 1.019 to 1.027 / 1.003 to 1.016 | 0.8 to 1.2, or the run is void | bias |
 
 The OTA supply current at tt is 3.71 µA at 200 kS/s and 36.7 µA at 2 MS/s. The bias bench takes Cref at each corner from a probe of the same kit capacitor, and 22.5 is the design's ratio of the core's supply current to Iref. Its ripple figure leaves out the two twentieth-period windows that hold the clock edges, since the OTA's switching charge lands there.
 
-Against the schematic core with its estimated wire loads (CI run of d60129f), the extracted core lowered the loop phase margins by up to 3.5°, raised the worst end-of-hold error at 2 MS/s from 0.032 to 0.045 mV and the worst residual from 0.079 to 0.097 LSB, and lowered the worst noise estimate from 190 to 187 µV. The bias figures moved by under 0.1 percentage points at the corners.
+Against the schematic core with its estimated wire loads (CI run of d60129f), the extracted core lowered the loop phase margins by up to 3.5°, raised the worst end-of-hold error at 2 MS/s from 0.032 to 0.045 mV and the worst residual from 0.079 to 0.095 LSB, and lowered the worst noise estimate from 190 to 186 µV. The bias figures moved by under 0.1 percentage points at the corners.
 
-signoff/core.toml signs the drawn core off on its own: DRC and LVS are clean, the extraction holds 2,057 fF of wiring capacitance, and the hold-loop phase margin at the 2 MS/s bias is 86.0° at its worst corner, ff_hot. Its planted layout fault fails LVS.
+signoff/core.toml signs the drawn core off on its own: DRC and LVS are clean, the extraction holds 1,849 fF of wiring capacitance, and the hold-loop phase margin at the 2 MS/s bias is 86.1° at its worst corner, ff_hot. Its planted layout fault fails LVS.
 
 ### Margin at the worst corners
 
@@ -123,15 +123,15 @@ A binding row should sit at its worst corner at least three standard deviations 
 | row | limit | worst corner | figure there | sigma of the tt samples | margin |
 |---|---|---|---|---|---|
 | ota_current_ratio | at least 9 | ss_hot | 9.83 | 0.12 | 7.1 sigma |
-| startup_200k | at most 5% | ff_hot | 0.026% | 0.0049% | over 1,000 sigma |
-| startup_2m | at most 5% | ff_hot | 0.18% | 0.037% | 132 sigma |
+| startup_200k | at most 5% | ff_hot | 0.025% | 0.0048% | over 1,000 sigma |
+| startup_2m | at most 5% | ff_hot | 0.17% | 0.037% | 132 sigma |
 | ref_loop_200k | at most 10% | ff_hot | 8.4% | 2.70% | 0.60 sigma, short |
 | ref_loop_2m | at most 10% | ff_hot | 3.7% | 1.50% | 4.2 sigma |
 | ref_step_200k | at most 10% of the step | ss_cold | 5.3% | 0.27% | 17 sigma |
-| ref_step_2m | at most 10% of the step | ff_hot | 2.9% | 0.25% | 28 sigma |
-| bias_ripple_200k | at most 1% | ss_cold | 0.28% | 0.018% | 40 sigma |
-| bias_ripple_2m | at most 1% | ss_cold | 0.13% | 0.011% | 76 sigma |
-| bias_early_2m (the project's own goal) | within 0.5% | ff_hot | +0.61% | 0.51% | outside, short |
+| ref_step_2m | at most 10% of the step | ff_hot | 2.9% | 0.24% | 29 sigma |
+| bias_ripple_200k | at most 1% | ss_cold | 0.26% | 0.019% | 38 sigma |
+| bias_ripple_2m | at most 1% | ss_cold | 0.13% | 0.018% | 48 sigma |
+| bias_early_2m (the project's own goal) | within 0.5% | ff_hot | +0.60% | 0.51% | outside, short |
 | settle_2m | at most 0.5 mV | ss_hot | 0.045 mV | 0.0029 mV | about 160 sigma |
 
 The start-up overshoot at ff_hot and 200 kS/s comes from the start-up itself, near period 7, before the hand-over, and its target lies about 3% above the final current there. Over the tt samples the overshoot at 200 kS/s spreads from 0% to 5.7%, because mismatch moves the final current while the start-up's target stays. The same spread moves periods 30 to 40 at 2 MS/s by ±0.63%, against a main loop that closes with a time constant of about ten periods at 2 MS/s. Both stand on the pending list, and doc/failures.rst gives the attempts.
@@ -142,14 +142,14 @@ Five fixed-seed mismatch samples run at tt on the extracted core. They differ fr
 
 | figure | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 |
 |---|---|---|---|---|---|
-| end-of-hold error at 2 MS/s (settle_2m) | 0.0030 mV | 0.0105 mV | 0.0056 mV | 0.0075 mV | 0.0048 mV |
-| output offset at 2 MS/s (settle_2m) | 2.64 mV | 1.47 mV | 3.88 mV | 3.19 mV | −1.09 mV |
+| end-of-hold error at 2 MS/s (settle_2m) | 0.0032 mV | 0.0106 mV | 0.0056 mV | 0.0076 mV | 0.0050 mV |
+| output offset at 2 MS/s (settle_2m) | 2.66 mV | 1.48 mV | 3.90 mV | 3.21 mV | −1.07 mV |
 | OTA supply current at 2 MS/s (bias) | 36.5 µA | 36.1 µA | 37.2 µA | 36.2 µA | 37.0 µA |
 | ratio of the 2 MS/s and 200 kS/s currents | 9.89 | 10.12 | 9.82 | 10.00 | 9.95 |
-| bias overshoot after enable, 200 kS/s / 2 MS/s | 4.2% / 2.3% | 0.03% / 0.01% | 0.35% / 0.30% | 5.7% / 3.2% | 0.00% / 0.02% |
-| bias error 50 periods after enable, 2 MS/s | 0.054% | 0.069% | 0.053% | 0.12% | 0.13% |
-| overshoot after a 5% vref step, 200 kS/s / 2 MS/s, share of the step | 0.21% / 0.73% | 0.17% / 0.72% | 0.80% / 1.3% | 0.29% / 0.77% | 0.58% / 1.1% |
-| in-period ripple, 200 kS/s / 2 MS/s | 0.14% / 0.070% | 0.12% / 0.073% | 0.11% / 0.059% | 0.14% / 0.074% | 0.11% / 0.090% |
+| bias overshoot after enable, 200 kS/s / 2 MS/s | 4.2% / 2.3% | 0.04% / 0.01% | 0.35% / 0.29% | 5.7% / 3.2% | 0.00% / 0.02% |
+| bias error 50 periods after enable, 2 MS/s | 0.054% | 0.068% | 0.053% | 0.12% | 0.13% |
+| overshoot after a 5% vref step, 200 kS/s / 2 MS/s, share of the step | 0.21% / 0.74% | 0.17% / 0.72% | 0.80% / 1.3% | 0.29% / 0.77% | 0.58% / 1.1% |
+| in-period ripple, 200 kS/s / 2 MS/s | 0.14% / 0.049% | 0.13% / 0.051% | 0.11% / 0.038% | 0.14% / 0.050% | 0.10% / 0.086% |
 | bias over periods 30 to 40 against final, 2 MS/s | +0.31% | −0.39% | −0.23% | +0.63% | −0.61% |
 
 ### Crossed corners
@@ -163,7 +163,7 @@ You need ngspice, Magic, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and the 
 | command | what it does |
 |---|---|
 | `make` | runs the function bench at the typical corner and prints its figures (about 5 minutes) |
-| `make test` | runs the project's own tests, draws and extracts sh_core, then runs `signoff run` on each configuration in signoff/ (22.4 minutes on eight cores and 8,074 CPU-seconds in the last clean-clone run) |
+| `make test` | runs the project's own tests, draws and extracts sh_core, then runs `signoff run` on each configuration in signoff/ (17.5 minutes on eight cores and 6,639 CPU-seconds in the last clean-clone run) |
 | `make layout` | draws sh_core with Magic into build/layout/sh_core.gds (about 2 seconds) |
 | `make extraction` | draws and extracts sh_core and merges its fingers into build/extracted/sh_core_merged.spice (about 5 seconds) |
 | `make picture` | redraws doc/sh_core_layout.png from the layout, with KLayout's Python module in `$PYTHON_EXE` |
