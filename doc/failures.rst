@@ -531,7 +531,8 @@ Clock edges kicked the common-mode loop
    nets between vss and vdd and the clocks last. The switches stand so that
    no clocked gate column is beside vcmfb or vbn, and each switch has its
    quiet side away from its gate column. vcmfb now has 0.17 fF to phi2,
-   and the ripple is 0.11% and 0.08% at tt.
+   and the ripple is 0.11% and 0.047% at tt in the clean-clone run of
+   3de0c39.
 
 A solver stop on vref came back on the drawn core
    The bias bench at ff_hot stopped with timestep too small on vref 10.9 us
