@@ -361,7 +361,8 @@ the drawn core.
        its own reference and hold network at the core's operating point.
        The hold network still reads vbn by its net name, which the drawn
        core labels in its top cell.
-     - loop_200k, loop_2m and noise at all eleven corners. With the
-       core's former wire loads put back, every loop figure at tt equals
+     - loop_200k, loop_2m and noise at all eleven corners on the schematic
+       core of bc5fa75, and at the four locked corners on the extracted core
+       (CI run of 3de0c39). With the core's former wire loads put back, every loop figure at tt equals
        that of the former copy, and the gm figures equal those read inside
        the core.

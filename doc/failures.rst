@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each note gives a failure met while the design was built and taken over the
-corners, its cause and the fix. Figures are schematic simulations.
+corners, its cause and the fix. Figures are schematic simulations, except
+in the notes on the core layout, whose figures come from the extracted core.
 
 Core and bias
 -------------
@@ -480,14 +481,16 @@ Start-up nodes after the latch
    all eleven corners. On the netlists of 01ac6bc the loop benches failed
    again at ff_cold_high at both rates and at ss_cold with bcs passives at
    200 kS/s. Since the loop benches lost their copy of the core, they
-   converge at all eleven corners, and so does the noise bench with its new
-   copy.
+   converged at all eleven corners on the schematic core of bc5fa75, and so
+   did the noise bench with its new copy. The crossed corners were not run
+   on the extracted core.
 
 Core layout
 -----------
 
 These failures were met while drawing the core with layout/sh_core.tcl. Each
-was found by the sign-off's DRC or LVS on the drawn core, or by Magic itself.
+was found by the sign-off's DRC or LVS on the drawn core, by Magic itself, or
+by a bench on the extracted core.
 
 Units overlapped their neighbours
    The first layout read each unit's source and drain columns from the
@@ -519,11 +522,11 @@ The extraction needed its own file to exist
    extraction now runs on layout/extraction.toml, which names the layout
    but no extracted netlist.
 
-
 Clock edges kicked the common-mode loop
-   On the first extraction the bias bench's in-period ripple of the OTA
-   current was 2.6% at 200 kS/s and 2.3% at 2 MS/s at tt, against 0.13%
-   and 0.06% on the schematic. vcmfb had 6.7 fF to phi2, from the gate
+   On the first extraction a signoff sim run of the bias bench at tt read
+   an in-period ripple of the OTA current of 2.6% at 200 kS/s and 2.3% at
+   2 MS/s, against 0.13% and 0.06% in a run of the same netlists with the
+   schematic core. vcmfb had 6.7 fF to phi2, from the gate
    columns of the CMFB switches beside it, and the channels in name order
    put vcmgate beside vbn with 20 fF. Each clock edge moved vcmfb by 14 mV
    and vbn by 12 mV, and the common-mode loop took about a microsecond to

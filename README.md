@@ -67,7 +67,7 @@ The loop and noise benches read the bias net vbn inside the core by its name, so
 
 ![Layout of sh_core](doc/sh_core_layout.png)
 
-layout/sh_core.tcl draws the core with the kit's Magic device generators, and `make layout` writes build/layout/sh_core.gds, which is not committed. The picture comes from `make picture`, which draws that GDS with KLayout's Python module. The core is about 44,500 µm², most of it wiring.
+layout/sh_core.tcl draws the core with the kit's Magic device generators, and `make layout` writes build/layout/sh_core.gds, which is not committed. The picture comes from `make picture`, which draws that GDS with KLayout's Python module. The core is 44,494 µm² by signoff's figure in the CI run of 3de0c39, most of it wiring.
 
 The devices stand in seven rows of units, NMOS below and PMOS above, with the capacitors in a band at the top. Each row has a tap strip below it, and each PMOS row lies in one n-well. Source, drain and gate columns rise on Metal2 to one Metal3 track per net in the channel above the row, and Metal4 spines at both sides join a net's tracks across channels. Everything is placed about one vertical axis: the p-side branch and its booster on the left, the n-side on the right, each unit on the right mirrored.
 
@@ -134,11 +134,13 @@ A binding row should sit at its worst corner at least three standard deviations 
 | bias_early_2m (the project's own goal) | within 0.5% | ff_hot | +0.60% | 0.51% | outside, short |
 | settle_2m | at most 0.5 mV | ss_hot | 0.045 mV | 0.0029 mV | about 160 sigma |
 
+The rows without mismatch samples (function, settle_200k, settle_1m, the loop rows and noise) have no tt-sample sigma in this run, so their margin in sigmas is not known. The closest of them to its limit is the noise estimate, 186 of 200 µV at ff_hot.
+
 The start-up overshoot at ff_hot and 200 kS/s comes from the start-up itself, near period 7, before the hand-over, and its target lies about 3% above the final current there. Over the tt samples the overshoot at 200 kS/s spreads from 0% to 5.7%, because mismatch moves the final current while the start-up's target stays. The same spread moves periods 30 to 40 at 2 MS/s by ±0.63%, against a main loop that closes with a time constant of about ten periods at 2 MS/s. Both stand on the pending list, and doc/failures.rst gives the attempts.
 
 ### Over mismatch
 
-Five fixed-seed mismatch samples run at tt on the extracted core. They differ from those of the schematic runs, where sample 1's offset was −0.66 mV, because the extracted core's devices are other instances with draws of their own. Every locked mismatch row is met in every sample. The project's own row on periods 30 to 40 at 2 MS/s is missed in samples 4 and 5. Offset is not bound and is printed for information.
+Five fixed-seed mismatch samples run at tt on the extracted core. They differ from those of the schematic CI run of d60129f, where sample 1's offset was −0.66 mV, because the extracted core's devices are other instances with draws of their own. Every locked mismatch row is met in every sample. The project's own row on periods 30 to 40 at 2 MS/s is missed in samples 4 and 5. Offset is not bound and is printed for information.
 
 | figure | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 |
 |---|---|---|---|---|---|
@@ -175,7 +177,7 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OP
 
 ### Merging a drawn block's fingers
 
-`signoff extract` writes every finger of a drawn block as a device of its own, which nearly doubles the CPU time of a whole-circuit transient. `tclsh scripts/merge_fingers.tcl build/extracted/sh_core.spice OUT` writes OUT with each set of parallel fingers as one device, shorted dummies dropped and parallel capacitors summed into one. It prints the devices, capacitors and total capacitance before and after, and it fails on a missing file or a line it cannot read. You then give OUT to signoff as the block's `extracted = "OUT"`.
+`signoff extract` writes every finger of a drawn block as a device of its own, so the core's 74 devices would reach every whole-circuit transient as 308 fingers. `tclsh scripts/merge_fingers.tcl build/extracted/sh_core.spice OUT` writes OUT with each set of parallel fingers as one device, shorted dummies dropped and parallel capacitors summed into one. It prints the devices, capacitors and total capacitance before and after, and it fails on a missing file or a line it cannot read. You then give OUT to signoff as the block's `extracted = "OUT"`.
 
 A merged device keeps its fingers' w and ng and counts them in m, because the kit gives a device of ng fingers the outer fringe capacitance of one finger only. With `-ng` the script writes w and ng summed, as the schematic does, and the device then keeps one finger's outer fringe.
 
