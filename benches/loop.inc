@@ -94,6 +94,12 @@ echo "ugb_cm_mhz = $&ugb_cm_mhz"
 echo "pm_deg = $&pm_deg"
 echo "cmfb_pm_deg = $&cmfb_pm_deg"
 
+* write the differential loop gain for the datasheet
+set wr_singlescale
+set wr_vecnames
+let frequency = real(frequency)
+wrdata loop_gain.txt loop_mag loop_lag
+
 * gain at a swing extreme
 alterparam icm=0
 alterparam vinj=1

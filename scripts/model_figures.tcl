@@ -194,10 +194,10 @@ proc step_figures {path start step hold cut long} {
     if {!($crossing(0.5) > $crossing(0.1))} {error "$path: the output crosses 10% and 50% of the step at once"}
     set slew_rate [expr {0.4 * abs($step) / ($crossing(0.5) - $crossing(0.1))}]
 
-    # Fit the settling error's logarithm against time
+    # Fit the settling error's logarithm against time, from 10% down to 0.1% of the step
     set final $volts(long)
     set upper [expr {0.1 * abs($step)}]
-    set lower [expr {max(1e-3 * abs($step), 20 * abs($volts(hold) - $final))}]
+    set lower [expr {1e-3 * abs($step)}]
     set fit_times {}
     set logarithms {}
     foreach time $after_times output $after_outputs {

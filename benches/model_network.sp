@@ -1,0 +1,76 @@
+* Model bench: the hold network at the 2 MS/s bias, its open-loop gain and two steps
+.param fs=2meg
+.include hold.inc
+.param slew_volts=0.8 full_volts=0.4 step_at=20n slew_stop=1.1u full_stop=1.1u
+
+.csparam supply_half={vdd/2}
+.csparam reference_level={reference_volts}
+.csparam step_at={step_at}
+.csparam slew_volts={slew_volts}
+.csparam full_volts={full_volts}
+.csparam slew_stop={slew_stop}
+.csparam full_stop={full_stop}
+
+.control
+* Turn off the transient operating point
+* A failed operating point is then an error, not a transient with the DC-path inductors open.
+optran 1 1 1 0 1u 0
+set wr_singlescale
+set wr_vecnames
+
+* check the operating point
+op
+let common = (v(ap) + v(an))/2 - supply_half
+let path_volts = abs(v(xref.timer) - v(vdd)) + abs(v(xref.x) - v(xref.held))
+if path_volts > 1e-3
+  echo "Error: a DC-path inductor carries voltage, so the operating point is not a DC solution, the run is void"
+  quit 1
+end
+if abs(v(xref.x) - reference_level) > 0.1 | abs(common) > 0.01
+  echo "Error: the reference is not in regulation or the output common mode is more than 10 mV from vocm, the run is void"
+  quit 1
+end
+
+* loop gain, from a voltage and a current injection (Middlebrook)
+* The open-loop gain with the hold-phase load is this loop gain over the feedback factor. The
+* plain ratio of output to input voltage is not, since above the crossover it is set by the
+* injection source and the load, and levels off near -2.6 dB.
+alterparam vinj=1
+reset
+ac dec 20 100 1g
+let voltage_ratio = -(v(ap) - v(an))/(v(bp) - v(bn))
+alterparam vinj=0
+alterparam iinj=1
+reset
+ac dec 20 100 1g
+let current_diff = i(vinjp) - i(vinjn)
+let current_ratio = current_diff/(1 - current_diff)
+let loop = (ac1.voltage_ratio*current_ratio - 1)/(ac1.voltage_ratio + current_ratio + 2)
+let gain_db = db(loop)
+let gain_deg = 180/pi*cph(loop)
+let frequency = real(frequency)
+wrdata open_loop.txt gain_db gain_deg
+
+* large step for the slew rate, from one end of the swing to the other
+* ngspice stops in the first time step with 1e15 H on the common-mode path, so the transients
+* take 1e3 H there. Its current then changes by under 1 pA over a run, and the input paths keep
+* their 1e15 H, which leave the held charge alone.
+alterparam iinj=0
+alterparam cm_henry=1e3
+alterparam edge=-0.2
+alterparam step_volts=$&slew_volts
+alterparam step_time=$&step_at
+reset
+tran 0.1n $&slew_stop 0 0.5n
+let output = v(ap) - v(an)
+wrdata slew_step.txt output
+
+* full-scale step from the equalised output, as a hold at 2 MS/s begins
+alterparam edge=0
+alterparam step_volts=$&full_volts
+reset
+tran 0.1n $&full_stop 0 0.5n
+let output = v(ap) - v(an)
+wrdata full_step.txt output
+echo "network run done"
+.endc
