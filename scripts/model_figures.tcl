@@ -284,20 +284,27 @@ proc open_loop_fit {path feedback} {
     set phases [dict get $table gain_deg]
     set pi [expr {acos(-1)}]
 
-    # Take the DC gain from the flat start
+    # Take the DC gain at the top of the flat start
+    # The top is the largest gain at or below 1 kHz. Leakage on the floating input nodes brings a
+    # high-pass corner near 100 Hz at ff_hot, which lowers the first points and leads their phase.
     set first [lindex $frequencies 0]
     if {!($first > 0)} {error "$path starts at $first Hz, not a positive frequency"}
     if {$first > 1e3} {error "$path starts at $first Hz, above 1 kHz, so the sweep starts above the first pole"}
-    if {abs([lindex $gains 0] - [lindex $gains 1]) > 0.1} {
-        error "$path: the gain moves from [lindex $gains 0] dB to [lindex $gains 1] dB over its first step, more than 0.1 dB, so the sweep starts above the first pole"
+    set top 0
+    for {set index 1} {$index < [llength $frequencies] && [lindex $frequencies $index] <= 1e3} {incr index} {
+        if {[lindex $gains $index] > [lindex $gains $top]} {set top $index}
     }
-    set dc_gain [expr {10 ** ([lindex $gains 0] / 20.0)}]
+    if {$top + 1 >= [llength $gains]} {error "$path ends at its largest gain"}
+    if {abs([lindex $gains $top] - [lindex $gains $top+1]) > 0.1} {
+        error "$path: the gain moves from [lindex $gains $top] dB to [lindex $gains $top+1] dB over the step after its top, more than 0.1 dB, so the sweep starts above the first pole"
+    }
+    set dc_gain [expr {10 ** ([lindex $gains $top] / 20.0)}]
 
-    # Normalise the phase to a lag from the nearest multiple of 180 degrees
-    set first_phase [lindex $phases 0]
-    set turns [expr {round($first_phase / 180.0)}]
-    if {abs($first_phase - 180 * $turns) > 10} {
-        error "$path: the phase starts at $first_phase degrees, not within 10 degrees of a multiple of 180"
+    # Normalise the phase to a lag from the nearest multiple of 180 degrees at the top
+    set top_phase [lindex $phases $top]
+    set turns [expr {round($top_phase / 180.0)}]
+    if {abs($top_phase - 180 * $turns) > 10} {
+        error "$path: the phase at the top of the gain is $top_phase degrees, not within 10 degrees of a multiple of 180"
     }
     set lags [lmap phase $phases {expr {180 * $turns - $phase}}]
 

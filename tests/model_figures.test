@@ -303,15 +303,22 @@ foreach {number name turn} {2.1 loop_inverted.txt 180 2.2 loop_below.txt -180} {
     } -result {ok ok ok ok ok}
 }
 
+# Fit the same loop with a high-pass corner at 30 Hz, which lowers its top by 1%
+test loop-2.3 {a high-pass corner below the first pole} -body {
+    set result [open_loop_fit [case loop_lead.txt] 0.97]
+    list [relative [dict get $result dc_gain] 2970.3 1e-3] [relative [dict get $result pole1_hz] 3e3 0.02] \
+        [relative [dict get $result pole2_hz] 150e6 0.02]
+} -result {ok ok ok}
+
 test loop-3.1 {phase starting off a multiple of 180 degrees} -body {
     fails open_loop_fit [case loop_phase_off.txt] 0.97
-} -match glob -result {error: *the phase starts at 4.48*e+01 degrees, not within 10 degrees of a multiple of 180}
+} -match glob -result {error: *the phase at the top of the gain is 4.48*e+01 degrees, not within 10 degrees of a multiple of 180}
 test loop-3.2 {sweep starting above 1 kHz} -body {
     fails open_loop_fit [case loop_late_start.txt] 0.97
 } -match glob -result {error: *starts at 1.0*e+04 Hz, above 1 kHz, so the sweep starts above the first pole}
 test loop-3.3 {sweep starting above the first pole} -body {
     fails open_loop_fit [case loop_above_pole.txt] 0.97
-} -match glob -result {error: *more than 0.1 dB, so the sweep starts above the first pole}
+} -match glob -result {error: *over the step after its top, more than 0.1 dB, so the sweep starts above the first pole}
 test loop-3.4 {file truncated before the crossover} -body {
     fails open_loop_fit [case loop_short.txt] 0.97
 } -match glob -result {error: *the loop gain with feedback 0.97 never falls through 0 dB}

@@ -168,7 +168,7 @@ transfer_case transfer_short.txt 20e-6 0.15 0.0 -0.6 0.1 1e-3
 transfer_case transfer_coarse.txt 20e-6 0.15 0.0 -0.6 0.6 10e-3
 
 # Write one open-loop case, a0 over a product of poles, 100 points a decade from 10 Hz to 10 GHz
-proc loop_case {name gain poles {turn 0.0} {first 1.0} {last 10.0}} {
+proc loop_case {name gain poles {turn 0.0} {first 1.0} {last 10.0} {lead 0.0}} {
     set rows {}
     set count [expr {int(round(($last - $first) * 100))}]
     for {set index 0} {$index <= $count} {incr index} {
@@ -178,6 +178,11 @@ proc loop_case {name gain poles {turn 0.0} {first 1.0} {last 10.0}} {
         foreach pole $poles {
             set magnitude [expr {$magnitude / hypot(1, $frequency / $pole)}]
             set lag [expr {$lag + atan($frequency / $pole) * 180 / $::pi}]
+        }
+        # Add a high-pass corner, as leakage on floating inputs brings
+        if {$lead > 0} {
+            set magnitude [expr {$magnitude * ($frequency / $lead) / hypot(1, $frequency / $lead)}]
+            set lag [expr {$lag - 90 + atan($frequency / $lead) * 180 / $::pi}]
         }
         lappend rows [list $frequency [expr {20 * log10($magnitude)}] [expr {$turn - $lag}]]
     }
@@ -193,6 +198,7 @@ loop_case loop_above_pole.txt 3000 {300 150e6} 0.0 3.0
 loop_case loop_short.txt 3000 {3e3 150e6} 0.0 1.0 6.0
 loop_case loop_one_pole.txt 3000 {3e3}
 loop_case loop_three_pole.txt 3000 {3e3 2e6 3e6}
+loop_case loop_lead.txt 3000 {3e3 150e6} 0.0 1.0 10.0 30.0
 
 # Write one spectrum case of tones given as bin, peak and phase, plus an offset
 proc spectrum_case {name tones {offset 0.0} {count 4096}} {
