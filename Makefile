@@ -6,9 +6,14 @@ CORNER ?= tt
 BENCHES ?=
 CORNERS ?=
 
+# Name the run that the datasheet plots read, its model bench folder and its label
+RUN ?= build/signoff/sample_hold
+MODEL ?= $(RUN)/spec
+LABEL ?=
+
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: function test unit layout extraction picture signoff bench block crossings clean
+.PHONY: function test unit layout extraction picture signoff bench block crossings plots clean
 
 # Run the function bench at the typical corner
 function:
@@ -57,6 +62,15 @@ block:
 # Narrow a rerun with BENCHES="clkgen scref" or CORNERS="ff_hot_low".
 crossings:
 	tclsh scripts/crossings.tcl -benches "$(BENCHES)" -corners "$(CORNERS)"
+
+# Draw the datasheet plots into doc/ from a sign-off run and two loop runs at tt, about 15 seconds
+# Point it at another run with RUN, MODEL and LABEL, where an empty MODEL skips the spectrum, for example
+# make plots RUN=../clean-ci/build/signoff/sample_hold MODEL= LABEL="CI run of 3de0c39, extracted core"
+plots:
+	@gnuplot -e "set terminal pngcairo" > /dev/null 2>&1 || \
+		{ echo "make: gnuplot with its pngcairo terminal is not installed, install the Debian package gnuplot-nox"; exit 1; }
+	@$(MAKE) --no-print-directory extraction
+	tclsh scripts/datasheet_plots.tcl $(RUN) $(if $(MODEL),-model $(MODEL)) $(if $(LABEL),-label "$(LABEL)")
 
 clean:
 	rm -rf build spec

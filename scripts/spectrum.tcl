@@ -57,9 +57,8 @@ proc ::spectrum::fft {samples} {
     return [list $real $imaginary]
 }
 
-# Measure the SNDR of coherent samples
-# The samples are coherent, so no window is used.
-proc spectrum_sndr {samples {bin {}}} {
+# Check that the samples are a power of two of at least 64 finite numbers
+proc ::spectrum::check {samples} {
     set count [llength $samples]
     if {$count < 64 || ($count & ($count - 1)) != 0} {
         error "$count samples, not a power of two of at least 64"
@@ -71,22 +70,45 @@ proc spectrum_sndr {samples {bin {}}} {
         }
         incr index
     }
+    return $count
+}
+
+# Give the one-sided power of bins 0 to N/2
+# Every bin between DC and N/2 stands for two of the transform's bins, DC and N/2 for one.
+proc ::spectrum::one_sided {samples} {
+    set count [llength $samples]
+    set half [expr {$count / 2}]
+    lassign [::spectrum::fft $samples] real imaginary
+    set powers {}
+    for {set index 0} {$index <= $half} {incr index} {
+        set scale [expr {$index > 0 && $index < $half ? 2.0 : 1.0}]
+        lappend powers [expr {$scale * ([lindex $real $index] ** 2 + [lindex $imaginary $index] ** 2) / double($count) ** 2}]
+    }
+    return $powers
+}
+
+# Find the largest bin from 1 to N/2
+proc ::spectrum::largest {powers} {
+    set largest 1
+    for {set index 2} {$index < [llength $powers]} {incr index} {
+        if {[lindex $powers $index] > [lindex $powers $largest]} {set largest $index}
+    }
+    return $largest
+}
+
+# Measure the SNDR of coherent samples
+# The samples are coherent, so no window is used.
+proc spectrum_sndr {samples {bin {}}} {
+    set count [::spectrum::check $samples]
     set half [expr {$count / 2}]
     if {$bin ne "" && (![string is integer -strict $bin] || $bin < 1 || $bin > $half)} {
         error "bin $bin is not a whole number from 1 to $half"
     }
 
-    # Sum the one-sided power of bins 1 to N/2
-    # Every bin below N/2 stands for two of the transform's bins, the N/2 bin for one.
-    lassign [::spectrum::fft $samples] real imaginary
-    set powers {}
-    set largest 1
-    for {set index 1} {$index <= $half} {incr index} {
-        set scale [expr {$index < $half ? 2.0 : 1.0}]
-        set power [expr {$scale * ([lindex $real $index] ** 2 + [lindex $imaginary $index] ** 2) / double($count) ** 2}]
-        lappend powers $power
-        if {$power > [lindex $powers $largest-1]} {set largest $index}
-    }
+    # Take the one-sided power of bins 1 to N/2
+    set powers [::spectrum::one_sided $samples]
+    set largest [::spectrum::largest $powers]
+    set powers [lrange $powers 1 end]
 
     # Take the signal bin
     if {$bin eq ""} {
@@ -100,6 +122,19 @@ proc spectrum_sndr {samples {bin {}}} {
     if {!($signal > 0)} {error "the samples hold no power outside DC"}
     if {!($rest > 0)} {error "the samples hold no power outside the signal's bin $bin, so the SNDR is unbounded"}
     return [dict create sndr_db [expr {10 * log10($signal / $rest)}] signal_bin $bin signal_rms [expr {sqrt($signal)}]]
+}
+
+# Give the power of bins 0 to N/2 in dB against a full-scale sine of the signal's amplitude
+# The signal is the largest bin outside DC, so it reads 0 dB. A bin without power reads the
+# floor of -300 dB, since its logarithm does not exist.
+proc spectrum_power {samples} {
+    ::spectrum::check $samples
+    set powers [::spectrum::one_sided $samples]
+    set signal [lindex $powers [::spectrum::largest $powers]]
+    if {!($signal > 0)} {error "the samples hold no power outside DC"}
+    return [lmap power $powers {
+        expr {$power > 0 ? max(-300.0, 10 * log10($power / $signal)) : -300.0}
+    }]
 }
 
 # Print the figures of a file's held column

@@ -124,6 +124,64 @@ test spectrum-3.7 {bare sine leaves no power beside it} -body {
     fails spectrum_sndr [lrepeat 32 1.0 -1.0]
 } -result {error: the samples hold no power outside the signal's bin 32, so the SNDR is unbounded}
 
+# Give the largest level of the bins outside a list
+proc loudest_other {levels bins} {
+    set loudest -1e9
+    set index 0
+    foreach level $levels {
+        if {$index ni $bins} {set loudest [expr {max($loudest, $level)}]}
+        incr index
+    }
+    return $loudest
+}
+
+# Give the power spectrum of the known case, a 0.4 V sine at bin 2047 and a tone 60 dB down at bin 2045
+set levels [known spectrum_power [samples spectrum_known.txt]]
+
+test spectrum-5.1 {one level a bin from 0 to N/2} {
+    llength $levels
+} 2049
+test spectrum-5.2 {signal reads 0 dB} {
+    near [lindex $levels 2047] 0.0 1e-9
+} ok
+test spectrum-5.3 {second tone 60 dB down} {
+    near [lindex $levels 2045] -60.0 0.005
+} ok
+test spectrum-5.4 {other bins below -200 dB} {
+    expr {[loudest_other $levels {2045 2047}] < -200}
+} 1
+test spectrum-5.5 {doubled second tone} {
+    near [lindex [spectrum_power [samples spectrum_doubled.txt]] 2045] [expr {-60 + 20 * log10(2)}] 0.005
+} ok
+# DC counts once, so 0.25 V against a 0.4 V sine reads 10 log10(0.0625 / 0.08).
+test spectrum-5.6 {DC offset counted once} {
+    set offset [spectrum_power [samples spectrum_offset.txt]]
+    list [near [lindex $offset 0] [expr {10 * log10(0.0625 / 0.08)}] 0.005] [near [lindex $offset 2047] 0.0 1e-9]
+} {ok ok}
+test spectrum-5.7 {tone at N/2 counted once} {
+    near [lindex [spectrum_power [samples spectrum_nyquist.txt]] 2048] -60.0 0.005
+} ok
+
+# Take the larger of two tones 20 dB apart as the reference, in both orders
+test spectrum-6.1 {larger tone at the lower bin} {
+    set low [spectrum_power [samples spectrum_low_first.txt]]
+    list [near [lindex $low 100] 0.0 1e-9] [near [lindex $low 2047] -20.0 0.005] [expr {[loudest_other $low {100 2047}] < -200}]
+} {ok ok 1}
+test spectrum-6.2 {larger tone at the higher bin} {
+    set high [spectrum_power [samples spectrum_high_first.txt]]
+    list [near [lindex $high 2047] 0.0 1e-9] [near [lindex $high 100] -20.0 0.005] [expr {[loudest_other $high {100 2047}] < -200}]
+} {ok ok 1}
+
+test spectrum-7.1 {length that is not a power of two} -body {
+    fails spectrum_power [samples spectrum_short.txt]
+} -result {error: 4095 samples, not a power of two of at least 64}
+test spectrum-7.2 {sample that is not a number} -body {
+    fails spectrum_power [lreplace [samples spectrum_known.txt] 9 9 nan]
+} -result {error: sample 9 is "nan", not a finite number}
+test spectrum-7.3 {constant samples hold no signal} -body {
+    fails spectrum_power [lrepeat 64 0.25]
+} -result {error: the samples hold no power outside DC}
+
 # Run the script on the files
 test spectrum-4.1 {script prints the figures} -body {
     run [case spectrum_known.txt]
