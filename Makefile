@@ -8,7 +8,7 @@ CORNERS ?=
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: function test unit layout extraction picture signoff bench block crossings clean
+.PHONY: function test unit model layout extraction picture signoff bench block crossings clean
 
 # Run the function bench at the typical corner
 function:
@@ -36,8 +36,23 @@ extraction: layout
 picture: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/sh_core.gds doc/sh_core_layout.png
 
-unit:
+unit: model
 	tclsh tests/all.tcl
+
+# Build and run the model's bench in Verilator and in Icarus Verilog, about 70 seconds
+# Verilator's compiler lines go to a log, which is printed only when the build fails.
+model:
+	@mkdir -p build/model/verilator build/model/icarus
+	@echo "make: building model/sh_model_tb.sv with Verilator, log in build/model/verilator/build.log"
+	@verilator --binary --timing -j 1 --Mdir build/model/verilator --top-module sh_model_tb -o sh_model_tb \
+		model/sh_model.sv model/sh_model_tb.sv > build/model/verilator/build.log 2>&1 \
+		|| { tail -20 build/model/verilator/build.log; exit 1; }
+	@echo "make: running the model bench in Verilator"
+	@build/model/verilator/sh_model_tb
+	@echo "make: building model/sh_model_tb.sv with Icarus Verilog"
+	@iverilog -g2012 -o build/model/icarus/sh_model_tb.vvp -s sh_model_tb model/sh_model.sv model/sh_model_tb.sv
+	@echo "make: running the model bench in Icarus Verilog"
+	@vvp -n build/model/icarus/sh_model_tb.vvp
 
 signoff:
 	@for config in $(CONFIGS); do \
