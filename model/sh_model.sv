@@ -228,9 +228,12 @@ module sh_model #(
                     // Slew the whole tick
                     next_held = held_volts + direction * SLEW_RATE * TICK;
                 end else begin
-                    // Hand over inside the tick, y1 = vout + sign SR / w2 keeps the slope
+                    // Hand over inside the tick, with the linear loop at rest (y1 = vout)
+                    // The linear response then starts with zero slope, as in the piecewise model of
+                    // "Modeling and nonlinear analysis of 14 bit 100MS/s pipelined ADC", section 1.1.
+                    // The pause stands for the input pair's soft entry into its linear range.
                     next_held = sample_volts - direction * LINEAR_STEP;
-                    carried_internal = next_held + direction * SLEW_RATE / POLE2;
+                    carried_internal = next_held;
                     rest = TICK - slew_time;
                     next_internal = transition(rest, 1, 1) * carried_internal
                         + transition(rest, 1, 2) * next_held + input_weight(rest, 1) * sample_volts;

@@ -235,8 +235,9 @@ module sh_model_tb;
         if (direction * (volts - start) > threshold) begin
             slew_time = (direction * (volts - start) - threshold) / SLEW_RATE;
             if (t <= slew_time) return start + direction * SLEW_RATE * t;
+            // The linear response starts from rest at the hand-over
             error = volts - direction * threshold - final_volts;
-            slope = direction * SLEW_RATE;
+            slope = 0.0;
             since = t - slew_time;
         end else begin
             error = start - final_volts;

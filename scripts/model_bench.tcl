@@ -201,10 +201,14 @@ proc main {} {
     # Take the linear range, the loop's poles and the slew rate
     set transfer [transfer_fit transfer.txt]
     set loop [open_loop_fit open_loop.txt 1.0]
-    # Read the large step only for its slew rate, at the end of its run
+    # Read the large step for its slew rate over the part that the model slews
+    # The rate is the mean from 10% of the step to where Vlin/beta of it is left. The input pair
+    # leaves full steering gradually, and a 10% to 50% rate left the model's hand-over 4 ns early at
+    # tt and its error at half a hold 33% low.
     set slew_end [expr {$slew_stop - $step_at - 10e-9}]
     set slew_read [expr {$slew_end - 20e-9}]
-    set slew [step_figures slew_step.txt $step_at $slew_volts $slew_read $slew_read $slew_end]
+    set handover [expr {[dict get $transfer linear_range] / $feedback}]
+    set slew [step_figures slew_step.txt $step_at $slew_volts $slew_read $slew_read $slew_end $handover]
     set transistor [step_figures full_step.txt $step_at $full_volts $hold $cut $long]
 
     # Gather the model's parameters

@@ -146,7 +146,7 @@ proc clock_timing {path vdd} {
 }
 
 # Measure the hold network's response to a step
-proc step_figures {path start step hold cut long} {
+proc step_figures {path start step hold cut long {handover 0}} {
     foreach name {start step} {::model_figures::number $name [set $name]}
     foreach name {hold cut long} {::model_figures::positive $name [set $name]}
     if {$step == 0} {error "step is 0 V"}
@@ -180,19 +180,31 @@ proc step_figures {path start step hold cut long} {
             $path $moved $step]
     }
 
-    # Time the 10% and 50% crossings
+    # Time the slewing segment, from 10% of the step to 50% or to the hand-over
     # Both levels count from the output before the step, which a flip-around hold may leave at once.
+    # With a hand-over, the segment ends where the step left to go equals it, so that the rate is
+    # the mean over the part of the step that a piecewise model slews.
+    ::model_figures::number handover $handover
+    set end_share 0.5
+    if {$handover != 0} {
+        if {!($handover > 0 && $handover < 0.9 * abs($step))} {
+            error "the hand-over of $handover V leaves no slewing segment in a step of $step V"
+        }
+        set end_share [expr {1.0 - $handover / abs($step)}]
+    }
     set direction [expr {$step > 0 ? "rise" : "fall"}]
     set after_times [lrange $times $before end]
     set after_outputs [lrange $outputs $before end]
-    foreach share {0.1 0.5} {
+    foreach share [list 0.1 $end_share] {
         set level [expr {$initial + $share * $step}]
         set found [::model_figures::crossings $after_times $after_outputs $level $direction]
-        if {![llength $found]} {error "$path: the output never crosses [expr {round(100 * $share)}]% of the step after $start s"}
+        if {![llength $found]} {error [format "%s: the output never crosses %.4g%% of the step after %s s" $path [expr {100 * $share}] $start]}
         set crossing($share) [lindex $found 0]
     }
-    if {!($crossing(0.5) > $crossing(0.1))} {error "$path: the output crosses 10% and 50% of the step at once"}
-    set slew_rate [expr {0.4 * abs($step) / ($crossing(0.5) - $crossing(0.1))}]
+    if {!($crossing($end_share) > $crossing(0.1))} {
+        error [format "%s: the output crosses 10%% and %.4g%% of the step at once" $path [expr {100 * $end_share}]]
+    }
+    set slew_rate [expr {($end_share - 0.1) * abs($step) / ($crossing($end_share) - $crossing(0.1))}]
 
     # Fit the settling error's logarithm against time, from 10% down to 0.1% of the step
     set final $volts(long)

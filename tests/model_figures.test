@@ -165,6 +165,26 @@ test step-2.3 {falling step settles at its final value} {
     list [near [dict get $slewing hold_volts] -0.2 1e-12] [near [dict get $slewing error_mv] 0 1e-9]
 } {ok ok}
 
+# Measure the slewing segment up to a hand-over, where 0.1 V of the step is left
+test step-2.4 {slew rate of a ramp up to the hand-over} {
+    set result [step_figures [case step_slewing.txt] 500e-9 -0.4 245e-9 100e-9 980e-9 0.1]
+    relative [dict get $result slew_rate] 1.3e7 1e-9
+} ok
+# An exponential crosses 75% at tau ln 4.
+test step-2.5 {slew rate of an exponential up to the hand-over} {
+    set result [step_figures [case step_exponential.txt] 500e-9 0.4 245e-9 100e-9 980e-9 0.1]
+    relative [dict get $result slew_rate] [expr {0.26 / ($tau * (log(4) - log(10.0 / 9)))}] 1e-3
+} ok
+test step-2.6 {hand-over that leaves no slewing segment} -body {
+    fails step_figures [case step_exponential.txt] 500e-9 0.4 245e-9 100e-9 980e-9 0.38
+} -result {error: the hand-over of 0.38 V leaves no slewing segment in a step of 0.4 V}
+test step-2.7 {negative hand-over} -body {
+    fails step_figures [case step_exponential.txt] 500e-9 0.4 245e-9 100e-9 980e-9 -0.1
+} -result {error: the hand-over of -0.1 V leaves no slewing segment in a step of 0.4 V}
+test step-2.8 {hand-over that is not a number} -body {
+    fails step_figures [case step_exponential.txt] 500e-9 0.4 245e-9 100e-9 980e-9 0.1V
+} -result {error: handover is "0.1V", not a finite number}
+
 test step-3.1 {output that does not move} -body {
     fails step_figures [case step_flat.txt] 500e-9 0.4 245e-9 100e-9 980e-9
 } -match glob -result {error: *moves by 0 V, not within 2% of the step of 0.4 V, so it does not follow the step (swapped clock phases or an open loop)}
