@@ -13,13 +13,18 @@ LABEL ?=
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: function test unit model layout extraction picture signoff bench block crossings plots clean
+# Name the benches and corners of the schematic view
+VIEW_BENCHES := function settle_200k settle_1m settle_2m bias loop_200k loop_2m noise model
+VIEW_CORNERS := tt ss_cold ss_hot ff_hot
 
-# Run the function bench at the typical corner
-function:
+.PHONY: function test unit model layout extraction picture signoff bench block crossings plots views clean
+
+# Run the function bench at the typical corner on the drawn core, about 4 minutes
+function: extraction
+	@echo "make: running the function bench at tt, about 4 minutes, its figures print at the end"
 	signoff sim signoff/sample_hold.toml function --corner tt
 
-# Run the project's own tests, draw and extract the core, and run the sign-off
+# Run the project's own tests, draw and extract the core, and run the sign-off, about 30 minutes
 test: unit extraction signoff
 
 # Draw the OTA core with Magic, about 2 seconds
@@ -59,15 +64,28 @@ model:
 	@echo "make: running the model bench in Icarus Verilog"
 	@vvp -n build/model/icarus/sh_model_tb.vvp
 
+# Run the sign-off on each configuration, about 25 minutes on eight cores
 signoff:
 	@for config in $(CONFIGS); do \
-		echo "make: signoff run $$config"; \
+		echo "make: signoff run $$config, its verdict prints when every bench has run"; \
 		signoff run $$config || exit 1; \
 	done
 
 # Run one sign-off bench at one corner, for example make bench BENCH=settle_2m CORNER=ss_hot
-bench:
+# The whole-circuit benches take 2 to 6 minutes at a corner, the model bench about a minute.
+bench: extraction
+	@echo "make: running $(BENCH) at $(CORNER), its figures print at the end"
 	signoff sim signoff/sample_hold.toml $(BENCH) --corner $(CORNER)
+
+# Run every bench at the four corners on the schematic core, for the datasheet, about 25 minutes on four cores
+# Each run goes to build/views/schematic/BENCH_CORNER. A run whose rows miss is reported and kept.
+views:
+	@mkdir -p build/views/schematic
+	@for bench in $(VIEW_BENCHES); do for corner in $(VIEW_CORNERS); do echo "$$bench $$corner"; done; done | \
+		xargs -P 4 -n 2 sh -c 'echo "make: $$0 at $$1 on the schematic core"; \
+			rm -rf build/views/schematic/$$0_$$1; \
+			signoff sim signoff/sample_hold.toml $$0 --corner $$1 --schematic --out build/views/schematic/$$0_$$1 \
+				> build/views/schematic/$$0_$$1.log 2>&1 || echo "make: $$0 at $$1 ended non-zero, see build/views/schematic/$$0_$$1.log"'
 
 # Run one bench of the crossings configuration, for example make block DECK=benches/blocks/clkgen.sp CORNER=ff_cold_low
 block:
