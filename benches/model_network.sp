@@ -31,6 +31,13 @@ if abs(v(xref.x) - reference_level) > 0.1 | abs(common) > 0.01
   quit 1
 end
 
+* hand the steps to the bench command
+echo "step_at = $&step_at"
+echo "slew_volts = $&slew_volts"
+echo "full_volts = $&full_volts"
+echo "slew_stop = $&slew_stop"
+echo "full_stop = $&full_stop"
+
 * loop gain, from a voltage and a current injection (Middlebrook)
 * The open-loop gain with the hold-phase load is this loop gain over the feedback factor. The
 * plain ratio of output to input voltage is not, since above the crossover it is set by the

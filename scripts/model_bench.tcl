@@ -8,12 +8,6 @@ source [file join $root scripts spectrum.tcl]
 # Name the decks, in the order they run
 set decks {model_clock model_ota model_network}
 
-# Name the steps of the network deck, as it sets them
-set step_at 20e-9
-set slew_volts 0.8
-set full_volts 0.4
-set slew_stop 1.1e-6
-
 # Name the model's run settings
 # The tick of 0.25 ns puts the hold's start and end within 0.125 ns of the transistor's, a
 # change of 0.7% in the end-of-hold error at the loop's time constant of about 19 ns.
@@ -168,7 +162,7 @@ proc step_values {text simulator} {
 }
 
 proc main {} {
-    global step_at slew_volts slew_stop full_volts tick seed sample_rate sine_samples sine_cycles sine_amplitude sine_jitter cut_share simulator_tolerance boltzmann
+    global tick seed sample_rate sine_samples sine_cycles sine_amplitude sine_jitter cut_share simulator_tolerance boltzmann
 
     set directory [setting SIGNOFF_DIR]
     set vdd [setting SIGNOFF_VDD]
@@ -183,12 +177,17 @@ proc main {} {
         dict set printed $deck [run_deck $deck $cells]
     }
     set ota [dict get $printed model_ota]
+    set network_run [dict get $printed model_network]
+    foreach key {step_at slew_volts full_volts slew_stop full_stop} {
+        set $key [figure $network_run $key model_network]
+    }
 
     # Take the hold's timing from the clock generator
     set clock [clock_timing clock.txt $vdd]
     set hold [dict get $clock hold_time]
     set cut [expr {$cut_share * $hold}]
     set long [expr {4 * $hold}]
+    if {$step_at + $long >= $full_stop} {error "the full-scale step stops at $full_stop s, before a hold four times as long"}
     say [format "hold %.2f ns after a delay of %.2f ns" [expr {$hold * 1e9}] [expr {[dict get $clock hold_delay] * 1e9}]]
 
     # Take the network's capacitances and the gm figures
@@ -275,7 +274,6 @@ proc main {} {
     set noise [sampled_noise $kelvin $sample_cap $feedback $load {*}[lmap key {gm1 gm2 gm3} {figure $ota $key model_ota}] $gamma]
 
     # Print the figures
-    set pi [expr {acos(-1)}]
     set results [dict create \
         agreement [agreement $model_error $transistor_error] \
         stressed_agreement [agreement $model_cut_error $transistor_cut_error] \
