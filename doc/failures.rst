@@ -3,7 +3,8 @@ Design failures
 
 Each note gives a failure met while the design was built and taken over the
 corners, its cause and the fix. Figures are schematic simulations, except
-in the notes on the core layout, whose figures come from the extracted core.
+in the notes on the core layout and on the model, whose figures come from
+the extracted core.
 
 Core and bias
 -------------
@@ -550,3 +551,68 @@ The two branches saw different wiring
    two branches now stand in pairs, p beside n, and the enable nets beside
    vdd. The folding nodes now carry 94 and 96 fF, and no pair differs by
    more than 9 fF.
+
+Model
+-----
+
+The model's figures below come from signoff sim runs of the model bench on
+the extracted core of 55d6436 and its successors, whose circuits are those of
+the final design.
+
+The plain voltage ratio was not the open-loop gain
+   The first network deck read the OTA's gain as the ratio of its output to
+   its input voltage under the loop's voltage injection. Above the crossover
+   that ratio is set by the injection source and the load, and it levelled
+   off near -2.6 dB, so the two-pole fit found a crossover at 17.6 MHz with
+   a lag of 50 degrees at tt. The deck now writes the loop gain from a
+   voltage and a current injection (Middlebrook), and the open-loop gain is
+   that loop gain over the feedback factor: 68.3 dB, poles at 3.08 kHz and
+   145 MHz, and a crossover at 8.04 MHz with 93.2 degrees of lag at tt.
+
+The transient stopped at once on the common-mode path
+   The two steps of the network deck stopped in their first time step with
+   timestep too small, reported on vref, at the schematic and the drawn core
+   alike. With the common-mode DC path at 1e15 H, vcmfb fell from 0.27 V to
+   0 V in the first 2 fs. A path of 1e3 H or less runs, and one of
+   1e6 H or more stops. The transients now set that path to 1e3 H, whose
+   current changes by under 1 pA over a run, and the input paths keep their
+   1e15 H, which leave the held charge alone.
+
+A low-frequency lead broke the flat-start check at ff_hot
+   At ff_hot the loop gain rises by 0.65 dB from 100 Hz to 355 Hz with a
+   phase lead of 22 degrees at 100 Hz, since leakage on the floating input
+   nodes forms a high-pass corner near 100 Hz. The fit took the DC gain
+   from the first point and stopped. It now takes the top of the flat
+   start at or below 1 kHz, and normalises the phase there.
+
+The first planted fault voided the network run
+   The first fault for the model's own row gave the OTA tail 10 fingers in
+   place of 30, in both the schematic and the layout script. The sinks then
+   carried far more than the tail and its branches, the output common mode
+   left vocm by more than 10 mV, and the network deck voided its run, which
+   is not a catch. The fault now halves the reference's output copy, which
+   scales every OTA current alike. At tt the transistor error at 2 MS/s
+   rises from 0.0056 to 2.3 mV and the model's from 0.0046 to 1.9 mV.
+
+The time constant fit found no samples under a fault
+   The settling time constant was first fitted where the error lay between
+   10% of the step and 20 times the end-of-hold error. Under the fault the
+   end-of-hold error was 2.3 mV, so the window held no sample and the run
+   stopped. The fit now spans 10% to 0.1% of the step.
+
+The model settled 33% fast at the stressed point
+   With the slew rate read from 10% to 50% of the 0.8 V step and the linear
+   loop taking over with the output's slope kept, the model's error at half
+   a hold was 2.83 mV against 4.23 mV on the transistors at tt, and the
+   stressed agreement was 1.01 to 1.34 at the four corners. The input pair
+   leaves full steering gradually. The transistors' slope falls from
+   5.1 V/us at 5 ns to 4.1 V/us where Vlin/beta of the step is left, so the
+   transistors reach the hand-over about 4 ns after the model. Two changes
+   followed. The slew rate is now the mean over the part of the 0.8 V step
+   that the model slews, from 10% of the step to where Vlin/beta of it is
+   left (4.86 V/us at tt). The linear loop now takes over from rest, as in
+   the piecewise model of "Modeling and nonlinear analysis of 14 bit
+   100MS/s pipelined ADC", section 1.1. The stressed agreement is then 0.58
+   to 0.77 at the four corners, with the model still 17% to 23% fast there,
+   and the agreement at the full hold is at most 0.057.
+
