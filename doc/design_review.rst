@@ -80,7 +80,9 @@ that covers each finding in this project.
        whose held step is more than 2% from the input step prints an error
        line and no figure.
      - The planted fault phi2_stuck_low fails function_tt, and the tests
-       of the fit's gain bounds.
+       of the fit's gain bounds. The model bench stops with an error when
+       its transistor step moves the output by more than 2% off the step
+       (tests/model_figures.test, flat and wrong-way steps).
    * - DR8
      - In hold the OTA inputs and vcmfb have no DC path, so the operating
        point of the small-signal benches comes from leakage.
@@ -89,15 +91,18 @@ that covers each finding in this project.
        hold-phase values, and are void when the output common mode is more
        than 10 mV from vocm. The paths are inductors of 1e15 H (see R3.1),
        not 1 Tohm resistors, because the input pair's gate leakage moves a
-       node held through 1 Tohm by 0.4 V.
-     - loop_200k, loop_2m and noise.
+       node held through 1 Tohm by 0.4 V. The model's network deck uses the
+       same paths and checks, with 1e3 H on the common-mode path in its
+       transients (see the failure notes on the model).
+     - loop_200k, loop_2m, noise and the model bench.
    * - DR9
      - The small-signal benches biased the core from a bench current source.
      - Blocks the validity of the loop, noise and model rows
      - The loop and noise benches use sh_scref with its clocks held still and
        a resistor 1/(f Cref) at the corner's capacitance in place of the
-       switched Cref.
-     - The loop and noise decks.
+       switched Cref. The model's decks bias the core the same way, so its
+       short steps need no start-up.
+     - The loop and noise decks, and the model's decks.
    * - DR10
      - The default reltol leaves about 0.8 mV of tolerance on an output node,
        above the 0.5 mV settling limit.
