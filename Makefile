@@ -77,14 +77,14 @@ bench: extraction
 	@echo "make: running $(BENCH) at $(CORNER), its figures print at the end"
 	signoff sim signoff/sample_hold.toml $(BENCH) --corner $(CORNER)
 
-# Run every bench at the four corners on the schematic core, for the datasheet, about 25 minutes on four cores
+# Run every bench at the four corners on the schematic core, without mismatch samples, for the datasheet, about 25 minutes on four cores
 # Each run goes to build/views/schematic/BENCH_CORNER. A run whose rows miss is reported and kept.
 views:
 	@mkdir -p build/views/schematic
 	@for bench in $(VIEW_BENCHES); do for corner in $(VIEW_CORNERS); do echo "$$bench $$corner"; done; done | \
 		xargs -P 4 -n 2 sh -c 'echo "make: $$0 at $$1 on the schematic core"; \
 			rm -rf build/views/schematic/$$0_$$1; \
-			signoff sim signoff/sample_hold.toml $$0 --corner $$1 --schematic --out build/views/schematic/$$0_$$1 \
+			signoff sim signoff/sample_hold.toml $$0 --corner $$1 --schematic --samples 0 --out build/views/schematic/$$0_$$1 \
 				> build/views/schematic/$$0_$$1.log 2>&1 || echo "make: $$0 at $$1 ended non-zero, see build/views/schematic/$$0_$$1.log"'
 
 # Run one bench of the crossings configuration, for example make block DECK=benches/blocks/clkgen.sp CORNER=ff_cold_low
