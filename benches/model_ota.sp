@@ -24,7 +24,6 @@ vjoin vcmgate vcmfb 0
 * Hold vcmfb at the CMFB's equilibrium, vbn with the outputs at vocm
 bcm dccm 0 v=v(xcore.vbn)
 lcm vcmfb dccm {dc_henry}
-.nodeset v(vcmfb)={vdd/4}
 
 * sampling capacitor alone, a unit like the next-stage load
 vcs cs 0 dc 0 ac {vac_in}

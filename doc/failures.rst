@@ -594,6 +594,16 @@ The first planted fault voided the network run
    scales every OTA current alike. At tt the transistor error at 2 MS/s
    rises from 0.0056 to 2.3 mV and the model's from 0.0046 to 1.9 mV.
 
+The planted fault voided its run at ss_cold
+   In the first clean-clone CI run with the model, the fault's model bench
+   stopped at ss_cold: the operating point of the core with its outputs
+   held failed Newton, gmin and source stepping at half the bias current,
+   so the fault was not counted as caught although tt, ss_hot and ff_hot
+   missed the row. A nodeset of vdd/4 on vcmfb, which no run needed, was
+   the cause. Without it the deck converges at all four corners with and
+   without the fault, and the figures of the fault-free runs are unchanged.
+   The fault's model error at ss_cold is then 0.73 mV.
+
 The time constant fit found no samples under a fault
    The settling time constant was first fitted where the error lay between
    10% of the step and 20 times the end-of-hold error. Under the fault the
