@@ -67,7 +67,7 @@ The loop and noise benches read the bias net vbn inside the core by its name, so
 
 ![Layout of sh_core](doc/sh_core_layout.png)
 
-layout/sh_core.tcl draws the core with the kit's Magic device generators, and `make layout` writes build/layout/sh_core.gds, which is not committed. The picture comes from `make picture`, which draws that GDS with KLayout's Python module. The core is 44,494 µm² by signoff's figure in the CI run of 3de0c39, most of it wiring.
+layout/sh_core.tcl draws the core with the kit's Magic device generators, and `make layout` writes build/layout/sh_core.gds, which is not committed. The picture comes from `make picture`, which draws that GDS with KLayout's Python module. The core is 44,494 µm² by signoff's figure in the CI run of 13773fc, most of it wiring.
 
 The devices stand in seven rows of units, NMOS below and PMOS above, with the capacitors in a band at the top. Each row has a tap strip below it, and each PMOS row lies in one n-well. Source, drain and gate columns rise on Metal2 to one Metal3 track per net in the channel above the row, and Metal4 spines at both sides join a net's tracks across channels. Everything is placed about one vertical axis: the p-side branch and its booster on the left, the n-side on the right, each unit on the right mirrored.
 
@@ -83,42 +83,32 @@ The devices stand in seven rows of units, NMOS below and PMOS above, with the ca
 
 `make extraction` runs `signoff extract` on layout/extraction.toml, which writes Magic's flat netlist with each finger as a device, and then scripts/merge_fingers.tcl, which merges each device's parallel fingers into one. Both configurations sign off on the merged netlist, which keeps all of Magic's wiring capacitance. signoff/core.toml holds the core's DRC, LVS and extraction and its one row, the hold-loop phase margin at the 2 MS/s bias on the extracted core. Its planted fault, tests/faults/core_cascode_gate_wrong_net.patch, straps the n-side cascode's gate to the p-side booster in the layout script, and LVS catches it.
 
+## Datasheet
+
+[doc/datasheet.md](doc/datasheet.md) is what you read before using the block. It gives the pins, the default conditions, one table of minimum, typical and maximum over the four corners for the schematic, the extracted core and the model, the mismatch samples, the main curves as plots, and the model's ports and parameters.
+
 ## Results over the corners
 
-The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci/run` made on a fresh clone of commit 3de0c39. sh_core is simulated from its extracted layout, Magic's extraction with its parallel fingers merged. The reference, sampler, clock generator and common-mode generator are schematics with estimated wire loads, which is why signoff prints "met on the schematic" for each row. The noise row is the specification's estimate from .noise, measured on the extracted core; its gm figures come from a schematic copy of the core that the noise bench builds. The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C) and ff_hot (1.32 V, 85 °C). signoff/pending lists every row that is not met yet.
+The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci/run` made on a fresh clone of commit 13773fc. sh_core is simulated from its extracted layout, and the reference, sampler, clock generator and common-mode generator from their schematics with estimated wire loads, which is why signoff prints "met on the schematic" for each row. The noise figure is the specification's estimate from .noise. signoff/pending lists every row that is not met yet.
 
-| figure | tt | worst of the four corners | limit | bench |
-|---|---|---|---|---|
-| largest held-sample residual at 2 MS/s | 0.0045 LSB | 0.095 LSB at ss_cold | at most 1 LSB | function |
-| end-of-hold error after a full-scale step, 200 kS/s | 0.0004 mV | 0.022 mV at ff_hot | at most 0.5 mV | settle_200k |
-| end-of-hold error after a full-scale step, 1 MS/s | 0.0013 mV | 0.0074 mV at ss_hot | at most 0.5 mV | settle_1m |
-| end-of-hold error after a full-scale step, 2 MS/s | 0.0070 mV | 0.045 mV at ss_hot | at most 0.5 mV | settle_2m |
-| OTA DC gain in hold, 200 kS/s bias | 70.6 dB | 58.5 dB at ff_hot | at least 55 dB | loop_200k |
-| OTA DC gain in hold, 2 MS/s bias | 69.5 dB | 63.8 dB at ss_hot | at least 55 dB | loop_2m |
-| loop phase margin in hold, 200 kS/s bias | 86.5° | 83.0° at ff_hot | at least 60° | loop_200k |
-| loop phase margin in hold, 2 MS/s bias | 86.8° | 86.1° at ff_hot | at least 60° | loop_2m, and core.toml's ota_pm_2m |
-| CMFB phase margin in hold, 200 kS/s bias | 86.6° | 83.9° at ff_hot | at least 45° | loop_200k |
-| CMFB phase margin in hold, 2 MS/s bias | 87.5° | 86.1° at ss_cold | at least 45° | loop_2m |
-| input-referred hold noise at 85 °C, an estimate from .noise | 176 µV rms | 186 µV rms at ff_hot | at most 200 µV rms | noise |
-| supply power at 1 MS/s, over the two sampled periods from period 30 | 25.6 µW | bound at tt only | at most 70 µW (stretch 40 µW) | settle_1m |
-| OTA supply current, 2 MS/s over 200 kS/s | 9.90 | 9.83 at ss_hot | 9 to 11 | bias |
-| bias current error 50 periods after enable, 200 kS/s / 2 MS/s | 0.0033% / 0.021% | 0.025% / 0.17% at ff_hot | at most 5% | bias |
-| bias current overshoot after enable, 200 kS/s / 2 MS/s | 1.0% / 0.66% | 8.4% / 3.7% at ff_hot | at most 10% | bias |
-| bias overshoot after a 5% step of vref, as a share of the step, 200 kS/s / 2 MS/s | 0.50% / 1.0% | 5.3% at ss_cold / 2.9% at ff_hot | at most 10% (the project's own rows) | bias |
-| in-period ripple of the bias current, 200 kS/s / 2 MS/s | 0.11% / 0.047% | 0.26% / 0.13% at ss_cold | at most 1% (the project's own rows) | bias |
-| bias current over periods 30 to 40 against its final value, 2 MS/s | −0.096% | +0.60% at ff_hot | within 0.5% (the project's own row, not met) | bias |
-| hand-over of the start-up, in periods after enable, 200 kS/s / 2 MS/s | 21.5 / 22.5 | 24.5 / 25.5 at ss_cold | by period 30, or the run is void | bias |
-| final bias current over 22.5 f·Cref·vref, 200 kS/s / 2 MS/s | 1.026 / 1.016 | 1.019 to 1.027 / 1.003 to 1.016 | 0.8 to 1.2, or the run is void | bias |
+| figure | tt | worst of the four corners | limit |
+|---|---|---|---|
+| largest held-sample residual at 2 MS/s | 0.0045 LSB | 0.095 LSB at ss_cold | at most 1 LSB |
+| end-of-hold error after a full-scale step, 2 MS/s | 0.0070 mV | 0.045 mV at ss_hot | at most 0.5 mV |
+| OTA DC gain in hold, 200 kS/s and 2 MS/s bias | 70.6 and 69.5 dB | 58.5 dB at ff_hot and 63.8 dB at ss_hot | at least 55 dB |
+| loop phase margin in hold, 200 kS/s and 2 MS/s bias | 86.5° and 86.8° | 83.0° and 86.1° at ff_hot | at least 60° |
+| input-referred hold noise at 85 °C, an estimate | 176 µV rms | 186 µV rms at ff_hot | at most 200 µV rms |
+| supply power at 1 MS/s | 25.6 µW | bound at tt only | at most 70 µW (stretch 40 µW) |
+| OTA supply current, 2 MS/s over 200 kS/s | 9.90 | 9.83 at ss_hot | 9 to 11 |
+| bias overshoot after enable, 200 kS/s and 2 MS/s | 1.0% and 0.66% | 8.4% and 3.7% at ff_hot | at most 10% |
+| model against transistors, end-of-hold error at 2 MS/s | 0.010 | 0.057 at ss_hot | at most 1 |
+| model SNDR at 2 MS/s with 0.5 ps rms jitter | 64.9 dB | 63.8 dB at ff_hot | at least 60 dB (stretch) |
 
-The OTA supply current at tt is 3.71 µA at 200 kS/s and 36.7 µA at 2 MS/s. The bias bench takes Cref at each corner from a probe of the same kit capacitor, and 22.5 is the design's ratio of the core's supply current to Iref. Its ripple figure leaves out the two twentieth-period windows that hold the clock edges, since the OTA's switching charge lands there.
-
-Against the schematic core with its estimated wire loads (CI run of d60129f), the extracted core lowered the loop phase margins by up to 3.5°, raised the worst end-of-hold error at 2 MS/s from 0.032 to 0.045 mV and the worst residual from 0.079 to 0.095 LSB, and lowered the worst noise estimate from 190 to 186 µV. The bias figures moved by under 0.1 percentage points at the corners.
-
-signoff/core.toml signs the drawn core off on its own: DRC and LVS are clean, the extraction holds 1,849 fF of wiring capacitance, and the hold-loop phase margin at the 2 MS/s bias is 86.1° at its worst corner, ff_hot. Its planted layout fault fails LVS.
+signoff/core.toml signs the drawn core off on its own: DRC and LVS are clean, the extraction holds 1,849 fF of wiring capacitance, and the hold-loop phase margin at the 2 MS/s bias is 86.1° at its worst corner, ff_hot. Its planted layout fault fails LVS. The sample-and-hold's three planted faults are caught: phi2 stuck low and an input switch without its bootstrap fail function_tt, and a reference output copy of half its width fails the model's own end-of-hold error row at every corner.
 
 ### Margin at the worst corners
 
-A binding row should sit at its worst corner at least three standard deviations of the five tt mismatch samples inside its limit, because the worst corners are also run under mismatch at review. The sigmas come from the tt samples of the same run.
+A binding row should sit at its worst corner at least three standard deviations of the five tt mismatch samples inside its limit, because the worst corners are also run under mismatch at review. The figures and sigmas come from the CI run of 13773fc, whose circuits are those of 3de0c39.
 
 | row | limit | worst corner | figure there | sigma of the tt samples | margin |
 |---|---|---|---|---|---|
@@ -140,36 +130,37 @@ The start-up overshoot at ff_hot and 200 kS/s comes from the start-up itself, ne
 
 ### Over mismatch
 
-Five fixed-seed mismatch samples run at tt on the extracted core. They differ from those of the schematic CI run of d60129f, where sample 1's offset was −0.66 mV, because the extracted core's devices are other instances with draws of their own. Every locked mismatch row is met in every sample. The project's own row on periods 30 to 40 at 2 MS/s is missed in samples 4 and 5. Offset is not bound and is printed for information.
-
-| figure | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 |
-|---|---|---|---|---|---|
-| end-of-hold error at 2 MS/s (settle_2m) | 0.0032 mV | 0.0106 mV | 0.0056 mV | 0.0076 mV | 0.0050 mV |
-| output offset at 2 MS/s (settle_2m) | 2.66 mV | 1.48 mV | 3.90 mV | 3.21 mV | −1.07 mV |
-| OTA supply current at 2 MS/s (bias) | 36.5 µA | 36.1 µA | 37.2 µA | 36.2 µA | 37.0 µA |
-| ratio of the 2 MS/s and 200 kS/s currents | 9.89 | 10.12 | 9.82 | 10.00 | 9.95 |
-| bias overshoot after enable, 200 kS/s / 2 MS/s | 4.2% / 2.3% | 0.04% / 0.01% | 0.35% / 0.29% | 5.7% / 3.2% | 0.00% / 0.02% |
-| bias error 50 periods after enable, 2 MS/s | 0.054% | 0.068% | 0.053% | 0.12% | 0.13% |
-| overshoot after a 5% vref step, 200 kS/s / 2 MS/s, share of the step | 0.21% / 0.74% | 0.17% / 0.72% | 0.80% / 1.3% | 0.29% / 0.77% | 0.58% / 1.1% |
-| in-period ripple, 200 kS/s / 2 MS/s | 0.14% / 0.049% | 0.13% / 0.051% | 0.11% / 0.038% | 0.14% / 0.050% | 0.10% / 0.086% |
-| bias over periods 30 to 40 against final, 2 MS/s | +0.31% | −0.39% | −0.23% | +0.63% | −0.61% |
+The datasheet gives the five tt mismatch samples of the same run. Every locked mismatch row is met in every sample, and the project's own row on periods 30 to 40 at 2 MS/s is missed in samples 4 and 5. Offset is not bound and spreads from −1.07 to 3.90 mV over the samples.
 
 ### Crossed corners
 
 `make crossings` runs each block's shortest bench once at seven corners beyond the locked four: slow and cold at 1.32 V, fast and hot at 1.08 V, fast and cold at both supplies, slow transistors with fast passives (cold and hot), and fast transistors with slow passives. doc/crossings.rst holds the last table, which names the commit of each run. 49 of its 56 cases pass. The reference, loop, noise and settling runs ran on the final netlists before they were committed, so the table marks them 1152e71+changes. The seven failures are the bootstrapped switch's gate oxide, which exceeds vdd by up to 5% for about 0.2 ns at the on edge (at the locked corners too). This case stands on the pending list. The reference and the bias changed after that table was made, and make crossings was not run again, so its reference, loop, noise and settling rows describe the earlier netlists.
 
+## The model
+
+model/sh_model.sv is a real-number SystemVerilog model of the whole sample-and-hold, for records too long for ngspice. It slews at SR until Vlin/β of the step is left, then settles as a two-pole loop closed with β, and adds the sampled noise and the jitter of the specification's expressions from its own seeded generator. It runs in Verilator and Icarus Verilog with the same numbers in both. Its self-checking bench, model/sh_model_tb.sv, runs in both simulators in `make model` and in CI.
+
+Every parameter comes from ngspice at the corner being signed off. The model bench, scripts/model_bench.tcl, runs three short decks on the configured netlists (the clock generator, the core with its outputs held, and the hold network with two steps), reduces them with the procedures of scripts/model_figures.tcl, writes the model's parameter file and runs the model in both simulators. It prints the model's end-of-hold error at 2 MS/s, its agreement with the transistors at the full hold and at half a hold, and its SNDR with 0.5 ps rms jitter from a 4,096-point FFT in scripts/spectrum.tcl. The datasheet gives the parameters, the decks and the figures.
+
+## Logic
+
+The design has no synthesised logic. The non-overlap clock generator and the enable gating are transistor circuits, judged in the whole-circuit benches at every corner. So there is no OpenROAD flow and no logic fault.
+
 ## Using it
 
-You need ngspice, Magic, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff`, which is installed on the project's machines and is not part of this repository.
+You need ngspice, Magic, Verilator, Icarus Verilog, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff`, which is installed on the project's machines and is not part of this repository. `make plots` also needs gnuplot, from the Debian package gnuplot-nox.
 
 | command | what it does |
 |---|---|
-| `make` | runs the function bench at the typical corner and prints its figures (about 5 minutes) |
-| `make test` | runs the project's own tests, draws and extracts sh_core, then runs `signoff run` on each configuration in signoff/ (17.5 minutes on eight cores and 6,639 CPU-seconds in the last clean-clone run) |
+| `make` | draws and extracts sh_core, then runs the function bench at the typical corner, says so, and prints its figures when it ends (about 4 minutes) |
+| `make test` | builds and runs the model's bench and the project's own tests, draws and extracts sh_core, then runs `signoff run` on each configuration in signoff/ (19.5 minutes on eight cores and 6,649 CPU-seconds in the clean-clone run of 13773fc) |
+| `make model` | builds and runs the model's self-checking bench in Verilator and in Icarus Verilog (about 70 seconds) |
 | `make layout` | draws sh_core with Magic into build/layout/sh_core.gds (about 2 seconds) |
 | `make extraction` | draws and extracts sh_core and merges its fingers into build/extracted/sh_core_merged.spice (about 5 seconds) |
 | `make picture` | redraws doc/sh_core_layout.png from the layout, with KLayout's Python module in `$PYTHON_EXE` |
-| `make bench BENCH=settle_2m CORNER=ss_hot` | runs one sign-off bench at one corner, on the extraction that is already built |
+| `make bench BENCH=settle_2m CORNER=ss_hot` | runs one sign-off bench at one corner on the drawn core (2 to 6 minutes for a whole-circuit bench, about a minute for the model bench) |
+| `make views` | runs every bench at the four corners on the schematic core, without mismatch samples, into build/views/schematic (about 25 minutes on four cores) |
+| `make plots RUN=... LABEL=...` | redraws the datasheet's plots from a sign-off run folder and two loop runs at tt (about 15 seconds) |
 | `make block DECK=benches/blocks/clkgen.sp CORNER=ff_cold_low` | runs one bench of the crossings configuration at one of its corners |
 | `make crossings` | runs each block's shortest bench at the seven crossed corners and writes doc/crossings.rst (about 20 minutes on two cores) |
 
@@ -187,8 +178,9 @@ A merged device keeps its fingers' w and ng and counts them in m, because the ki
 |---|---|
 | spice/ | one block a file |
 | layout/ | the Magic script that draws sh_core, and the configuration that extracts it |
-| benches/ | the sign-off decks, the next-stage load, benches/blocks/ with one short bench a block, and crossings.toml with the crossed corners |
-| scripts/ | the Tcl measurement scripts, the crossings runner, the finger merger for extractions and the layout picture script |
+| model/ | the real-number model, its self-checking bench and the runner that the model bench builds |
+| benches/ | the sign-off decks, the model's transistor decks, the next-stage load, benches/blocks/ with one short bench a block, and crossings.toml with the crossed corners |
+| scripts/ | the Tcl measurement scripts, the model bench and its parameter procedures, the FFT, the crossings runner, the finger merger for extractions, the datasheet plots and the layout picture script |
 | signoff/ | the two configurations, the copies of the locked limits, and the pending list |
 | tests/ | tcltest files, their own inputs in cases/, and the planted faults |
-| doc/ | the design review table, the design failure notes, the crossings table and the layout picture |
+| doc/ | the datasheet and its plots, the design review table, the design failure notes, the crossings table and the layout picture |
