@@ -604,6 +604,15 @@ The planted fault voided its run at ss_cold
    without the fault, and the figures of the fault-free runs are unchanged.
    The fault's model error at ss_cold is then 0.73 mV.
 
+The bench's error check never matched
+   The model bench fails a deck whose log holds a line starting with Error
+   or Fatal. Its pattern ended in \b, which in Tcl's regular expressions is
+   a backspace, not a word boundary, so no such line ever matched. The
+   tests of tests/model_bench.test, which run the bench against a stand-in
+   for ngspice, found it. The pattern now ends in \y. No log of the model
+   bench in the CI run of 13773fc, with or without the planted fault, and
+   none of the schematic view, holds such a line, so their figures stand.
+
 The time constant fit found no samples under a fault
    The settling time constant was first fitted where the error lay between
    10% of the step and 20 times the end-of-hold error. Under the fault the

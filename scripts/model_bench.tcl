@@ -25,8 +25,6 @@ set cut_share 0.5
 # Name the largest difference between the two simulators
 set simulator_tolerance 1e-9
 
-set boltzmann 1.380649e-23
-
 # Report progress
 proc say {text} {
     puts "model: $text"
@@ -45,7 +43,7 @@ proc netlist_cells {path} {
     set text [read $handle]
     close $handle
     set cells {}
-    foreach {whole name} [regexp -all -inline -line {^\s*\.subckt\s+(\S+)} $text] {
+    foreach {whole name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
         lappend cells [string tolower $name]
     }
     if {![llength $cells]} {error "$path defines no subcircuit"}
@@ -102,14 +100,14 @@ proc run_deck {name cells} {
     # Fail on a crash, an error line or a run that stopped early
     if {$status} {error "ngspice failed on $name.sp ($message), see $log"}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [regexp {simulation\(s\) aborted|Timestep too small} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line] || [regexp {simulation\(s\) aborted|Timestep too small} $line]} {
             error "ngspice reports \"[string trim $line]\" on $name.sp, see $log"
         }
     }
     if {[string first "run done" $text] < 0} {error "$name.sp did not finish, see $log"}
 
     set figures {}
-    foreach {whole key value} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $text] {
+    foreach {whole key value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $text] {
         if {![string is double -strict $value]} {error "$name.sp printed $key = $value, not a number"}
         dict set figures $key $value
     }
@@ -162,7 +160,7 @@ proc step_values {text simulator} {
 }
 
 proc main {} {
-    global tick seed sample_rate sine_samples sine_cycles sine_amplitude sine_jitter cut_share simulator_tolerance boltzmann
+    global tick seed sample_rate sine_samples sine_cycles sine_amplitude sine_jitter cut_share simulator_tolerance
 
     set directory [setting SIGNOFF_DIR]
     set vdd [setting SIGNOFF_VDD]
@@ -195,7 +193,7 @@ proc main {} {
     set network [network_figures $sample_cap [figure $ota input_cap model_ota] [figure $ota output_cap model_ota] $sample_cap]
     set feedback [dict get $network feedback]
     set load [dict get $network load]
-    set gamma [expr {[figure $ota drain_noise model_ota] / (4 * $boltzmann * $kelvin * [figure $ota noise_gm model_ota])}]
+    set gamma [noise_factor [figure $ota drain_noise model_ota] [figure $ota noise_gm model_ota] $kelvin]
 
     # Take the linear range, the loop's poles and the slew rate
     set transfer [transfer_fit transfer.txt]
@@ -299,7 +297,10 @@ proc main {} {
     dict for {key value} $results {puts [format "%s = %.6g" $key $value]}
 }
 
-if {[catch main message]} {
-    puts "Error: $message"
-    exit 1
+# Run when called as a script, so that the tests can source the procedures
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        puts "Error: $message"
+        exit 1
+    }
 }

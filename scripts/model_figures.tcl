@@ -372,6 +372,13 @@ proc network_figures {cs cin cout cload} {
     return [dict create feedback [expr {$cs / ($cs + $cin)}] load [expr {$cload + $cout + $series}]]
 }
 
+# Give the channel noise factor from a drain noise density in A^2/Hz
+proc noise_factor {drain_noise gm temperature} {
+    foreach name {drain_noise gm temperature} {::model_figures::positive $name [set $name]}
+    set boltzmann 1.380649e-23
+    return [expr {$drain_noise / (4 * $boltzmann * $temperature * $gm)}]
+}
+
 # Give the sampled noise in V rms
 proc sampled_noise {temperature cs feedback load gm1 gm2 gm3 gamma} {
     foreach name {temperature cs feedback load gm1 gm2 gm3 gamma} {::model_figures::positive $name [set $name]}

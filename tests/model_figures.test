@@ -392,6 +392,20 @@ test noise-1.4 {gamma that is not a number} -body {
     fails sampled_noise 358.15 1e-12 0.97 2.4e-12 120e-6 200e-6 150e-6 {}
 } -result {error: gamma is "", not a finite number}
 
+# Give the noise factor of a device with gm 120 uS whose drain noise is 4kT 0.8 gm at 300 K
+test gamma-1.1 {noise factor of a known density} {
+    relative [noise_factor [expr {4 * 1.380649e-23 * 300 * 0.8 * 120e-6}] 120e-6 300] 0.8 1e-12
+} ok
+test gamma-1.2 {twice the gm halves the factor} {
+    relative [noise_factor [expr {4 * 1.380649e-23 * 300 * 0.8 * 120e-6}] 240e-6 300] 0.4 1e-12
+} ok
+test gamma-1.3 {zero gm} -body {
+    fails noise_factor 1e-24 0 300
+} -result {error: gm is 0, not a positive number}
+test gamma-1.4 {density that is not a number} -body {
+    fails noise_factor 1e-24V 120e-6 300
+} -result {error: drain_noise is "1e-24V", not a finite number}
+
 # Score model errors against transistor errors
 test agreement-1.1 {large transistor error scales by 0.3 of itself} {
     relative [agreement 1.2 1.0] [expr {0.2 / 0.3}] 1e-12
