@@ -53,7 +53,7 @@ unit: model
 # Verilator's compiler lines go to a log, which is printed only when the build fails.
 model:
 	@mkdir -p build/model/verilator build/model/icarus
-	@echo "make: building model/sh_model_tb.sv with Verilator, log in build/model/verilator/build.log"
+	@echo "make: building and running the model bench in Verilator and Icarus Verilog, about 70 seconds, Verilator log in build/model/verilator/build.log"
 	@verilator --binary --timing -j 1 --Mdir build/model/verilator --top-module sh_model_tb -o sh_model_tb \
 		model/sh_model.sv model/sh_model_tb.sv > build/model/verilator/build.log 2>&1 \
 		|| { tail -20 build/model/verilator/build.log; exit 1; }
@@ -67,20 +67,22 @@ model:
 # Run the sign-off on each configuration, about 25 minutes on eight cores
 signoff:
 	@for config in $(CONFIGS); do \
-		echo "make: signoff run $$config, its verdict prints when every bench has run"; \
+		echo "make: signoff run $$config, about 20 minutes on eight cores for sample_hold and 20 seconds for core, its verdict prints when every bench has run"; \
 		signoff run $$config || exit 1; \
 	done
 
 # Run one sign-off bench at one corner, for example make bench BENCH=settle_2m CORNER=ss_hot
 # The whole-circuit benches take 2 to 6 minutes at a corner, the model bench about a minute.
 bench: extraction
-	@echo "make: running $(BENCH) at $(CORNER), its figures print at the end"
+	@echo "make: running $(BENCH) at $(CORNER), 2 to 6 minutes for a whole-circuit bench and about a minute for the model, its figures print at the end"
 	signoff sim signoff/sample_hold.toml $(BENCH) --corner $(CORNER)
 
-# Run every bench at the four corners on the schematic core, without mismatch samples, for the datasheet, about 25 minutes on four cores
+# Run every bench at the four corners on the schematic core, without mismatch samples, for the datasheet
+# About 25 minutes on four cores, an estimate from the CI run times of its benches.
 # Each run goes to build/views/schematic/BENCH_CORNER. A run whose rows miss is reported and kept.
 views:
 	@mkdir -p build/views/schematic
+	@echo "make: running $(words $(VIEW_BENCHES)) benches at $(words $(VIEW_CORNERS)) corners on the schematic core, four at a time, about 25 minutes"
 	@for bench in $(VIEW_BENCHES); do for corner in $(VIEW_CORNERS); do echo "$$bench $$corner"; done; done | \
 		xargs -P 4 -n 2 sh -c 'echo "make: $$0 at $$1 on the schematic core"; \
 			rm -rf build/views/schematic/$$0_$$1; \
