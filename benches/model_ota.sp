@@ -55,7 +55,7 @@ lcopycm copy_vcmfb copy_dccm {dc_henry}
 vgammas gamma_s 0 {gamma_source}
 vgammag gamma_g 0 dc {gamma_gate} ac 1
 vgammad gamma_d 0 {gamma_drain}
-xgamma gamma_d gamma_g gamma_s vdd sg13_lv_pmos w=20u l=0.4u ng=4
+xgamma gamma_d gamma_g gamma_s vdd sg13_lv_pmos w=20u l=0.4u ng=4 $ the size of the input device XMIP, whose noise it stands for
 hgamma gamma_i 0 vgammad 1
 
 .csparam reference_level={reference_volts}

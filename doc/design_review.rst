@@ -371,3 +371,57 @@ the drawn core.
        (CI run of 3de0c39). With the core's former wire loads put back, every loop figure at tt equals
        that of the former copy, and the gm figures equal those read inside
        the core.
+
+Review of the plans for the drawn core and the model
+----------------------------------------------------
+
+One more reading set the specification and the design against the plans for
+the drawn core and the model. Its findings were taken into those plans
+before the work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A bench that reads a device inside an extracted core by name fails,
+       since extraction renumbers the devices.
+     - Would void the noise row
+     - As R4.4. The model bench reads its gm figures on a schematic copy
+       in the same way.
+     - noise and the model bench at the four corners on the extracted core
+       (CI run of 2d1eb8d).
+   * - W2
+     - Extraction splits the core's 74 transistors into about 344 fingers,
+       about 42 minutes of CI.
+     - Blocks the CPU budget
+     - scripts/merge_fingers.tcl merges parallel fingers, and the
+       configurations sign off on the merged netlist.
+     - tests/merge_fingers.test, and the CI run of 2d1eb8d in 4,883
+       CPU-seconds.
+   * - W3
+     - The model takes its parameters from the circuit, so a circuit fault
+       moves the model with it and agreement alone does not catch it.
+     - A model fault could pass unseen
+     - The model's own end-of-hold error at 2 MS/s is a row of the project
+       (model_error, at most 0.5 mV), and the planted fault
+       reference_copy_half is aimed at it.
+     - The fault fails model_error at all four corners (1.90, 0.73, 4.05
+       and 3.54 mV at tt, ss_cold, ss_hot and ff_hot, CI run of 2d1eb8d).
+   * - W4
+     - A crossings configuration in signoff/ would be run whole by CI.
+     - Costs CI time
+     - benches/crossings.toml lies outside signoff/ and runs through
+       `make crossings`.
+     - make test runs only signoff/core.toml and signoff/sample_hold.toml.
+   * - W5
+     - The corners and the layout in one step would leave neither
+       reviewable.
+     - Planning
+     - They were planned as two steps.
+     - The corners work was reviewed (R4) before the core was drawn.

@@ -585,6 +585,17 @@ A low-frequency lead broke the flat-start check at ff_hot
    from the first point and stopped. It now takes the top of the flat
    start at or below 1 kHz, and normalises the phase there.
 
+Two schematic-view runs stopped on vref at ss_cold
+   For the datasheet's schematic column every bench ran at each corner on
+   the schematic core, whose wire loads were removed when it was drawn. At
+   ss_cold the bias bench stopped 31 us into its 200 kS/s run and
+   settle_200k at 141 us, both with timestep too small on vref, as in the
+   earlier solver-stop notes. The same benches run to the end on the
+   extracted core, which carries its wiring capacitance and is the view
+   that is signed off. No fix was tried, since the schematic core is no
+   longer simulated in sign-off, and the two cells stand on the pending
+   list.
+
 The first planted fault voided the network run
    The first fault for the model's own row gave the OTA tail 10 fingers in
    place of 30, in both the schematic and the layout script. The sinks then

@@ -124,7 +124,7 @@ A binding row should sit at its worst corner at least three standard deviations 
 | bias_early_2m (the project's own goal) | within 0.5% | ff_hot | +0.60% | 0.51% | outside, short |
 | settle_2m | at most 0.5 mV | ss_hot | 0.045 mV | 0.0029 mV | about 160 sigma |
 
-The rows without mismatch samples (function, settle_200k, settle_1m, the loop rows and noise) have no tt-sample sigma in this run, so their margin in sigmas is not known. The closest of them to its limit is the noise estimate, 186 of 200 µV at ff_hot.
+The rows without mismatch samples (function, settle_200k, settle_1m, the loop rows, noise and the model rows) have no tt-sample sigma in this run, so their margin in sigmas is not known. The closest of them to its limit is the noise estimate, 186 of 200 µV at ff_hot. The model's stressed agreement is next, at 0.77 of its limit of 1 at ss_cold.
 
 The start-up overshoot at ff_hot and 200 kS/s comes from the start-up itself, near period 7, before the hand-over, and its target lies about 3% above the final current there. Over the tt samples the overshoot at 200 kS/s spreads from 0% to 5.7%, because mismatch moves the final current while the start-up's target stays. The same spread moves periods 30 to 40 at 2 MS/s by ±0.63%, against a main loop that closes with a time constant of about ten periods at 2 MS/s. Both stand on the pending list, and doc/failures.rst gives the attempts.
 

@@ -110,7 +110,7 @@ Every locked mismatch row is met in every sample. The project's own row on perio
 
 ## Plots
 
-The plots are drawn by `make plots` (scripts/datasheet_plots.tcl with gnuplot) from the run folder of a `signoff run` and from two loop runs at tt. Each names its run in its title.
+The plots are drawn by `make plots` (scripts/datasheet_plots.tcl with gnuplot) from the run folder of a `signoff run` and from two loop runs at tt. Each names its run in its title. They come from the CI run of 13773fc on the extracted core, except the loop plot, which comes from two signoff sim runs of the loop benches at tt on the extracted core of the same commit. The figures quoted below each plot come from the same runs.
 
 ![End-of-hold error against clock rate](plot_settling.png)
 
