@@ -408,6 +408,18 @@ Bootstrapped switch oxide at the on edge (open)
    excess between nodes without removing it, so the case stays open on the
    pending list.
 
+   A fifth attempt, once the rest of the specification was built, ran the
+   block bench at ss_cold (105.3% of vdd, on to the bottom plate as on
+   rises). A wider XMON (0.4 um) lifts the bottom plate before the top
+   plate's charge reaches the gate, a half-width dummy on mid with its gate
+   on cancels XMOFF2's channel charge, a dummy on pull with its gate onb
+   cancels the on edge's kick, and a narrower XMBOT (0.5 um) lets the gate
+   fall before the bottom plate does. Each pair then came within 1.5% of
+   vdd: onb to the bottom plate at the off edge reached 101.5%, and pull to
+   gate at the on edge 101.4%, with the on-resistance at 201 ohm. The excess moved again without going, so
+   the change was not taken into sh_bootsw, whose every whole-circuit
+   figure it would move.
+
 Benches
 -------
 
