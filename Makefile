@@ -14,7 +14,7 @@ LABEL ?=
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Name the benches and corners of the schematic view
-VIEW_BENCHES := function settle_200k settle_1m settle_2m bias loop_200k loop_2m noise model
+VIEW_BENCHES := function settle_200k settle_1m settle_2m bias loop_200k loop_2m noise noise_200k model
 VIEW_CORNERS := tt ss_cold ss_hot ff_hot
 
 .PHONY: function test unit model layout extraction picture signoff bench block crossings plots views clean

@@ -37,8 +37,9 @@ Hold noise over the limit at ff_hot
    With the planned 0.3 pF across the outputs the hold noise estimate was
    209 uV at ff_hot and 85 C, where the sampling capacitors are 10% smaller.
    The boosters' input devices were the largest contributors. The output
-   capacitor is now 0.6 pF, which gives 190 uV there, and settling at 2 MS/s
-   still has a wide margin.
+   capacitor was raised to 0.6 pF, which gave 190 uV there with settling at
+   2 MS/s still well inside its limit. The note on the 200 kS/s bias below
+   gives the capacitor's present size.
 
 Self-cascode mirrors lost the current ratio at ff_hot
    The current ratio was 9.10 at ff_hot against 9.81 at tt. A DC operating
@@ -54,6 +55,40 @@ Self-cascode mirrors lost the current ratio at ff_hot
    78 mV. The lower devices are now 1 um by 16 um fingers, which put 0.17 V
    on their drains at ff_hot and 200 kS/s. The scratch deck then gives 23.4
    and 22.9 Iref, and the bias bench a ratio of 9.89 at ff_hot.
+
+Hold noise over the limit at the 200 kS/s bias
+   The noise bench ran at the 2 MS/s bias only. At the 200 kS/s bias and
+   ff_hot the estimate was 242 uV on the schematic and 232 uV on the
+   extracted core, and 251 uV once the hold network was loaded as sh_top
+   loads it, with the sampler's flip switches and the next stage in place
+   of a resistor and a bare capacitor. The boosters gave 159 of the 218 uV
+   of hold noise. The bias's cascoded sink diode has its gate on its own
+   top, so vfold can never rise above vbn, and at ff_hot and 200 kS/s vbn is
+   only 82 mV. The folding sinks then sat at 62 mV, about 2 UT, with a
+   gm/gds of 4, and the 7.7 uS at each folding node turned the boosters'
+   input noise into output current. Three attempts on the bias followed,
+   each a DC survey of sh_bias at both rates and five corners, then the
+   noise bench at ff_hot.
+
+   - A self-cascode replica, its wide upper device gated by vbn, still had
+     its top at vbn, and vfold stayed at 76 to 78 mV at ff_hot.
+   - Lifting the top one diode above vbn, with that diode's current drawn
+     off vbn by a mirror from iref, left the mirror out of saturation at
+     85 mV. The fixed sinks then carried too much, the output common mode
+     sat 23 mV low, and the bench voided the run.
+   - The lift's current now returns through a sink unit of its own, a
+     diode at vbn, so no mirror needs headroom there. vfold sits near
+     UT ln 19 at both rates, 0.11 to 0.15 V at 85 C and 0.11 to 0.12 V at
+     ss_cold. The sinks read a gm/gds of 12 at ff_hot and 200 kS/s, the
+     boosters' share fell to 58 uV, and the estimate to 199.8 uV.
+
+   That met the row without margin, and the loaded network left the 2 MS/s
+   bias at 204 uV. The output capacitor went from 0.6 to 1 pF and every OTA
+   current, boosters included, rose by a third, so that settling and the
+   model's stressed point stay where they were. The estimate is now 183 and
+   177 uV at ff_hot on the schematic at the two biases, and 178 and 174 uV
+   on the extracted core. The core draws 29.25 Iref, and the power at
+   1 MS/s and tt is 32 uW on the schematic.
 
 Reference and start-up
 ----------------------

@@ -65,9 +65,11 @@ array set device {
     XMPD4  {pmos 0.5 0.5 vbpc vbpc pd3}
     XMPV   {pmos 1 1 vbb vbb vdd}
     XMP2   {pmos 1 1 p2 vbp vdd}
-    XMP2C  {pmos 1 0.5 vbn vbpc p2}
-    XMNBC  {nmos 1 0.5 vbn vbnc vfold}
+    XMP2C  {pmos 1 0.5 vd vbpc p2}
+    XMNBC  {nmos 9 1 vd vbn vfold}
     XMNB   {nmos 1 1 vfold vbn vss}
+    XMF    {nmos 1 16 vd vd vbn}
+    XMFS   {nmos 1 1 vbn vbn vss}
     XMP3   {pmos 1 1 p3 vbp vdd}
     XMP3C  {pmos 1 0.5 vbnc vbpc p3}
     XMND1  {nmos 0.5 0.5 vbnc vbnc nd1}
@@ -85,8 +87,8 @@ array set device {
     XMON2  {nmos 0.3 0.13 vbnc enb vss}
     XMON3  {nmos 0.3 0.13 iref enb vss}
     XMT    {pmos 1 1 tail vbp vdd}
-    XMIP   {pmos 5 0.4 foldn inp tail}
-    XMIN   {pmos 5 0.4 foldp inn tail}
+    XMIP   {pmos 6 0.4 foldn inp tail}
+    XMIN   {pmos 6 0.4 foldp inn tail}
     XMSP   {nmos 1 1 foldp vbn vss}
     XMSN   {nmos 1 1 foldn vbn vss}
     XMCMP  {nmos 1 1 foldp vcmgate vss}
@@ -148,7 +150,7 @@ foreach {left right} [array get net_partner] {
 # members of a pair see the same neighbours. Alphabetical order had put vcmfb beside vbnc
 # and vcmgate beside vbn, and each clock edge then kicked the bias through about 20 fF.
 set quiet_nets {vcmfb vcmgate vocm}
-set bias_nets {vbp vbpc vbn vbnc vbb vfold iref rtop r1 r2 r3 psrc p2 p3 pd1 pd2 pd3
+set bias_nets {vbp vbpc vbn vbnc vbb vfold vd iref rtop r1 r2 r3 psrc p2 p3 pd1 pd2 pd3
     nd1 nd2 nd3 nd4 nd5 nd6 nd7}
 set clock_nets {phi1 phi1b phi2 phi2b}
 proc net_rank {net} {
@@ -248,34 +250,41 @@ proc symmetric_row {fingers counts {extra {}}} {
     return [concat [list [list DUMMY $fingers]] $half $extra $centre [mirror [concat $half $extra]] [list [list DUMMY $fingers 1]]]
 }
 
+# Put units in the middle of a symmetric row
+proc at_centre {row units} {
+    set middle [expr {[llength $row] / 2}]
+    return [concat [lrange $row 0 [expr {$middle - 1}]] $units [lrange $row $middle end]]
+}
+
 # Lay out the rows, bottom to top
 # A dummy closes each row of matched units at both ends. The odd finger of a 17-finger
 # or 9-finger device is a one-finger unit next to the axis.
 set rows {}
-lappend rows [list nmos [symmetric_row 1 {XMR2 1 XMR 2 XMR1 2 XMR3 1}]]
+lappend rows [list nmos [symmetric_row 1 {XMR2 1 XMR 2 XMR1 2 XMR3 1 XMF 2}]]
 lappend rows [list nmos [symmetric_row 2 {XMR2C 2 XMRC 4 XMR1C 4 XMR3C 2}]]
-lappend rows [list nmos [symmetric_row 2 {XMSP 8 XMCMP 8 XMNB 2} {{XMCMP 1}}]]
+lappend rows [list nmos [at_centre [symmetric_row 2 {XMSP 11 XMCMP 11 XMNB 2}] {{XMFS 1}}]]
+lappend rows [list nmos {{XMNBC 4} {XMNBC 4 1}}]
 set logic {{XMEN 1} {XMON1 1} {XMON2 1} {XMON3 1} {XMND1 1} {XMND2 1} {XMND3 1} {XMND4 1}}
 set stack {{XMND5 1} {XMND6 1} {XMND7 1} {XMND8 1}}
 # Order the CMFB switches so that no clocked gate column stands beside vcmfb or vbn
 # Beside phi2 columns on both sides, vcmfb had 6.7 fF to phi2, and the kick at each
 # clock edge raised the OTA current's in-period ripple to 2.6% at 200 kS/s.
 set switches {{XMKP 1} {XS2PN 1} {XS1PN 1} {XS3PN 1} {XBP3 1} {XS4PN 1} {XBP4 1}}
-set cascodes [lrange [symmetric_row 2 {XMCP 4 XMNBC 1} {{XMCP 1}}] 1 end-1]
+set cascodes [lrange [symmetric_row 2 {XMCP 6}] 1 end-1]
 lappend rows [list nmos [concat $logic $switches {{DUMMY 2}} $cascodes {{DUMMY 2}} [mirror $switches] $stack]]
 set logic {{XMEP 1} {XMOP1 1} {XMOP2 1} {XMOP3 1} {XS1PP 1} {XS3PP 1} {XBP1 2} {XBP2 2}}
 set stack {{XMPD1 1} {XMPD2 1} {XMPD3 1} {XMPD4 1}}
 lappend rows [list pmos [concat [lrange $logic 0 3] [lrange $logic 4 end] \
     {{DUMMY 2} {XMIP 2} {XMIN 2} {XMIN 2} {XMIP 2} {DUMMY 2}} [mirror [lrange $logic 4 end]] $stack]]
-lappend rows [list pmos [symmetric_row 2 {XMQP 9 XMPBC 2 XMP2C 2 XMP3C 1 XBPT 2 XMPV 1} {{XBPT 1}}]]
-lappend rows [list pmos [symmetric_row 2 {XMPP 9 XMT 15 XMPB 2 XMP2 2 XMP3 1}]]
+lappend rows [list pmos [at_centre [symmetric_row 2 {XMQP 12 XMPBC 2 XMP2C 2 XMP3C 1 XBPT 3 XMPV 1} {{XBPT 1}}] {{XMP2C 1}}]]
+lappend rows [list pmos [at_centre [symmetric_row 2 {XMPP 12 XMT 20 XMPB 2 XMP2 2 XMP3 1}] {{XMP2 1}}]]
 
 # Declare the capacitors, left to right: name, side, top plate, bottom plate
 set capacitors {
     {XCCP 5 gatep vss}
     {XCRP 4 refp biasp}
     {XCSP 7 outp vcmfb}
-    {XCO 20 outp outn}
+    {XCO 26 outp outn}
     {XCSN 7 outn vcmfb}
     {XCRN 4 refn biasn}
     {XCCN 5 gaten vss}

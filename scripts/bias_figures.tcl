@@ -28,10 +28,10 @@ set ripple_edges {0 10}
 set ripple_first 60
 set ripple_last 70
 
-# Name the scale's bound: the core draws 22.5 Iref (OTA 16.5, two boosters 2.5, bias branches 3.5)
+# Name the scale's bound: the core draws 29.25 Iref (OTA 22, two boosters 3.5, bias branches 3.75)
 # The reference OTA's offset and the mirrors' mismatch move the scale too. The tt mismatch samples
 # read 0.97 to 1.09 at 200 kS/s, and 1.12 on an earlier reference, so the bound is 20% either way.
-set core_ratio 22.5
+set core_ratio 29.25
 set scale_low 0.8
 set scale_high 1.2
 
@@ -233,15 +233,15 @@ proc reduce {name} {
     }
     set step_overshoot [expr {100 * ($largest - $stepped) / $size}]
 
-    # Bound the final current against 22.5 f Cref vref at the corner's capacitance
+    # Bound the final current against 29.25 f Cref vref at the corner's capacitance
     set reference [dict get $trace reference]
     if {!($reference > 0)} {error "$name has reference $reference V, not a positive one"}
     set capacitance [capacitance $trace]
     set expected [expr {$::core_ratio * $capacitance * $reference / [dict get $trace period]}]
     set scale [expr {$final / $expected}]
     if {!($scale >= $::scale_low && $scale <= $::scale_high)} {
-        error [format "%s: the final current is %.4f times 22.5 f Cref vref with Cref %.4g F, not %g to %g times" \
-            $name $scale $capacitance $::scale_low $::scale_high]
+        error [format "%s: the final current is %.4f times %g f Cref vref with Cref %.4g F, not %g to %g times" \
+            $name $scale $::core_ratio $capacitance $::scale_low $::scale_high]
     }
 
     # Measure the in-period ripple

@@ -27,16 +27,24 @@ XMPD3 pd3 vbpc pd2 vdd sg13_lv_pmos w=0.5u l=0.5u $ as XMPD1
 XMPD4 vbpc vbpc pd3 vdd sg13_lv_pmos w=0.5u l=0.5u $ as XMPD1
 * booster tail bias
 XMPV vbb vbb vdd vdd sg13_lv_pmos w=2u l=1u ng=2 $ same fingers as XMPB, 0.5 Iref
-* NMOS sink bias, wide-swing, with the folding-node reference
-XMP2 p2 vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=4 $ 1 Iref into the NMOS stack
-XMP2C vbn vbpc p2 vdd sg13_lv_pmos w=4u l=0.5u ng=4 $ cascode for an accurate copy
-XMNBC vbn vbnc vfold vss sg13_lv_nmos w=2u l=0.5u ng=2 $ unit of the OTA NMOS cascodes, 1 um fingers of 0.5 Iref
-XMNB vfold vbn vss vss sg13_lv_nmos w=4u l=1u ng=4 $ unit of the OTA sinks, whose drain is the folding-node reference
-* NMOS cascode bias
+* NMOS sink bias with the folding-node reference
+* The sink unit and a wide upper device share vbn, so the node between them, vfold, sits
+* near UT ln(1 + 18) whatever the current: 0.11 to 0.15 V at 85 C at both rates. The boosters
+* hold the OTA's folding nodes at vfold, so the sinks stay saturated at both rates and
+* their output conductance keeps the boosters' noise out. At ff_hot vbn lies below vfold,
+* so the stack's top, vd, is lifted one diode above vbn, and the diode's current returns
+* through a sink unit of its own.
+XMP2 p2 vbp vdd vdd sg13_lv_pmos w=5u l=1u ng=5 $ 1.25 Iref, 1 Iref for the stack and 0.25 Iref for the lift
+XMP2C vd vbpc p2 vdd sg13_lv_pmos w=5u l=0.5u ng=5 $ cascode for an accurate copy
+XMNBC vd vbn vfold vss sg13_lv_nmos w=72u l=1u ng=8 $ 18 times the unit's W/L at the same length, so the thresholds match
+XMNB vfold vbn vss vss sg13_lv_nmos w=4u l=1u ng=4 $ 1 Iref, four fingers of the OTA sink unit, at the sinks' drain voltage
+XMF vd vd vbn vss sg13_lv_nmos w=2u l=16u ng=2 $ long for a large drop, holds the upper device above 2 UT at ff_hot
+XMFS vbn vbn vss vss sg13_lv_nmos w=1u l=1u $ one sink unit, 0.25 Iref, so the lift takes a quarter of the stack's share
+* cascode clamp bias
 XMP3 p3 vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=2 $ 0.5 Iref into the vbnc diode
 XMP3C vbnc vbpc p3 vdd sg13_lv_pmos w=2u l=0.5u ng=2 $ cascode for an accurate copy
-* vbnc diode, a stack of short devices so that its threshold matches the cascode's
-XMND1 vbnc vbnc nd1 vss sg13_lv_nmos w=0.5u l=0.5u $ eight in series, density ratio 16 to the cascode sets vfold
+* vbnc diode for the cascode gate clamps, a stack of short devices
+XMND1 vbnc vbnc nd1 vss sg13_lv_nmos w=0.5u l=0.5u $ eight in series, near the cascode gates so that the clamps stay off
 XMND2 nd1 vbnc nd2 vss sg13_lv_nmos w=0.5u l=0.5u $ as XMND1
 XMND3 nd2 vbnc nd3 vss sg13_lv_nmos w=0.5u l=0.5u $ as XMND1
 XMND4 nd3 vbnc nd4 vss sg13_lv_nmos w=0.5u l=0.5u $ as XMND1

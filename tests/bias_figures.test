@@ -82,8 +82,8 @@ proc trace {name response final period {span 95} {knots {}} {gap {0 0}} {step {}
     set enable [expr {2.5 * $period}]
     set text [format "%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s%-16s\n" \
         " time" current period enable step run timer supply probe charge reference]
-    # Size the probe's charge so that 22.5 f Cref vref is the nominal final current at 0.4 V
-    set charge [expr {abs($final) * $period / 22.5}]
+    # Size the probe's charge so that 29.25 f Cref vref is the nominal final current at 0.4 V
+    set charge [expr {abs($final) * $period / 29.25}]
     set phases {}
     # Place 150 points a period, crowded at its start and off its edges
     for {set index 0} {$index < 150} {incr index} {lappend phases [expr {(($index + 0.37) / 150) ** 1.5}]}
@@ -319,7 +319,7 @@ test bias-8.2 {hand-over is the first fall of run through half the supply} {
 test bias-8.3 {clock-edge spikes leave no ripple} {
     list [near [dict get $normal ripple_200k_pct] 0 0.0001] [near [dict get $normal ripple_2m_pct] 0 0.0001]
 } {ok ok}
-test bias-8.4 {scale is the final current over 22.5 f Cref vref} {
+test bias-8.4 {scale is the final current over 29.25 f Cref vref} {
     list [near [dict get $normal scale_200k] 1.03 0.0001] [near [dict get $normal scale_2m] 1.02 0.0001]
 } {ok ok}
 
@@ -347,13 +347,13 @@ test bias-9.3 {ripple leaves the other rate alone} {
     near [dict get $rippled ripple_200k_pct] 0 0.0001
 } ok
 
-# Void a final current far from 22.5 f Cref vref
-test bias-10.1 {final current 25% above 22.5 f Cref vref is void} -body {
+# Void a final current far from 29.25 f Cref vref
+test bias-10.1 {final current 25% above 29.25 f Cref vref is void} -body {
     void [file join $cases scale_high_200k.txt] $normal_fast
-} -match glob -result {void: Error: *scale_high_200k.txt: the final current is 1.2500 times 22.5 f Cref vref with Cref *, not 0.8 to 1.2 times}
-test bias-10.3 {final current 25% below 22.5 f Cref vref is void} -body {
+} -match glob -result {void: Error: *scale_high_200k.txt: the final current is 1.2500 times 29.25 f Cref vref with Cref *, not 0.8 to 1.2 times}
+test bias-10.3 {final current 25% below 29.25 f Cref vref is void} -body {
     void [file join $cases scale_low_200k.txt] $normal_fast
-} -match glob -result {void: Error: *scale_low_200k.txt: the final current is 0.7500 times 22.5 f Cref vref with Cref *, not 0.8 to 1.2 times}
+} -match glob -result {void: Error: *scale_low_200k.txt: the final current is 0.7500 times 29.25 f Cref vref with Cref *, not 0.8 to 1.2 times}
 
 # Check that the committed cases are what their writer writes
 test bias-10.2 {case writer gives the committed cases} -body {

@@ -10,7 +10,7 @@ file mkdir $folder
 # Name the common values
 set supply 1.2
 set reference 0.4
-set core_ratio 22.5
+set core_ratio 29.25
 set charge 0.8e-12
 set enable_periods 2.5
 set span 95
@@ -47,7 +47,7 @@ proc knots {ripple} {
 
 # Write one case
 # The options are the hand-over period (none for a run that never hands over), the timer's end,
-# the sawtooth's size and the final current's scale against 22.5 f Cref vref.
+# the sawtooth's size and the final current's scale against 29.25 f Cref vref.
 proc case {name period final options} {
     set handover [expr {[dict exists $options handover] ? [dict get $options handover] : 21.5}]
     set timer_end [expr {[dict exists $options timer_end] ? [dict get $options timer_end] : $::supply}]
