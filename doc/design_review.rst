@@ -31,11 +31,11 @@ that covers each finding in this project.
        overdrive, but the output stacks leave about 0.17 V a device, so the
        hold noise reaches 195 to 210 uV.
      - Blocks the noise row
-     - The sinks carry Ib = 1.1 Itail, a MIM sits across the outputs, and
-       Itail is 12 uA at 2 MS/s. The planned 0.3 pF MIM gave 209 uV at ff_hot,
-       so it is now 0.6 pF.
-     - The noise row at 85 C at every corner. The noise bench prints gm1 and
-       the ratios gm2/gm1 and gm3/gm1.
+     - The sinks carry Ib = 1.1 Itail, a 0.94 pF MIM sits across the outputs,
+       and Itail is 16 uA at 2 MS/s. The planned 0.3 pF MIM gave 209 uV at
+       ff_hot.
+     - The noise and noise_200k rows at 85 C at every corner. The noise
+       benches print gm1 and the ratios gm2/gm1 and gm3/gm1.
    * - DR3
      - A plain folded cascode reaches about 53 dB at ss_hot mid-swing and
        42 dB at the swing extremes at 1.08 V.
@@ -310,7 +310,7 @@ the drawn core.
        two windows with clock edges), held to 1% by the project's rows
        bias_ripple_200k and bias_ripple_2m and their mismatch rows. It is
        void when the final current lies outside 0.8 to 1.2 times
-       22.5 f Cref vref, with Cref from a probe of the kit capacitor at the
+       29.25 f Cref vref, with Cref from a probe of the kit capacitor at the
        corner.
      - The bias bench at every corner and sample, where the hand-over comes
        by period 25.5 and the ripple is at most 0.22% (CI run of d60129f).
@@ -326,9 +326,9 @@ the drawn core.
      - Blocks the CPU budget once the core is drawn
      - The self-cascode upper devices of sh_bias are drawn in 10 um
        fingers, since no ratio rests on their width. Every unit finger that
-       sets a ratio stays. sh_core now has 308 fingers. The drawn core's
+       sets a ratio stays. sh_core now has 385 fingers. The drawn core's
        extraction merges each device's parallel fingers into one, so the
-       whole-circuit benches simulate its 74 devices with Magic's wiring
+       whole-circuit benches simulate its 76 devices with Magic's wiring
        capacitance.
      - The block table in the README, and the CI run's CPU time: 6,639
        CPU-seconds and 17.5 minutes on eight cores in the clean-clone run
@@ -425,3 +425,9 @@ before the work began.
      - Planning
      - They were planned as two steps.
      - The corners work was reviewed (R4) before the core was drawn.
+   * - N1
+     - At 200 kS/s the sinks sat at 62 mV and passed the boosters' noise,
+       251 uV at ff_hot.
+     - Blocks noise_200k
+     - Self-cascode sink replica, 0.94 pF output MIM, currents a third higher.
+     - noise and noise_200k, loaded as in sh_top.

@@ -284,7 +284,7 @@ set capacitors {
     {XCCP 5 gatep vss}
     {XCRP 4 refp biasp}
     {XCSP 7 outp vcmfb}
-    {XCO 26 outp outn}
+    {XCO 25 outp outn}
     {XCSN 7 outn vcmfb}
     {XCRN 4 refn biasn}
     {XCCN 5 gaten vss}

@@ -24,5 +24,5 @@ XMPN srcn vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=24 $ matched to XMPP
 XMQP outp vbpc srcp vdd sg13_lv_pmos w=24u l=0.5u ng=24 $ 6 Iref, 24 fingers of the bias cascode unit
 XMQN outn vbpc srcn vdd sg13_lv_pmos w=24u l=0.5u ng=24 $ matched to XMQP
 * output capacitor
-XCO outp outn cap_cmim w=26u l=26u $ 1 pF across the outputs, 2 pF a side, sets the hold noise bandwidth below 200 uV at both rates
+XCO outp outn cap_cmim w=25u l=25u $ 0.94 pF across the outputs, 1.9 pF a side, sets the hold noise bandwidth below 200 uV at both rates
 .ends sh_ota

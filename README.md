@@ -21,11 +21,11 @@ The OTA is biased from a switched-capacitor reference, Iref = f·Cref·Vref, who
 | block | function |
 |---|---|
 | sh_scref | switched-capacitor reference, NMOS-input OTA loop, charge-per-period start-up |
-| sh_bias | wide-swing cascode bias, self-cascode mirrors from iref, folding-node reference |
+| sh_bias | wide-swing cascode bias, self-cascode mirrors from iref, a self-cascode sink replica whose middle node is the folding-node reference |
 | sh_boost | PMOS-input gain-boost amplifier for one NMOS cascode |
-| sh_ota | fully differential folded cascode with boosted NMOS cascodes and a 0.6 pF output MIM |
+| sh_ota | fully differential folded cascode with boosted NMOS cascodes and a 0.94 pF output MIM |
 | sh_cmfb | switched-capacitor common-mode feedback on half of the folding sinks |
-| sh_core | sh_bias, sh_ota and sh_cmfb, the drawn block, with its common-mode loop brought out at two ports: 74 transistors in 308 fingers, where only the unit fingers that set a ratio are narrow |
+| sh_core | sh_bias, sh_ota and sh_cmfb, the drawn block, with its common-mode loop brought out at two ports: 76 transistors in 385 fingers, where only the unit fingers that set a ratio are narrow |
 | sh_bootsw | constant-Vgs bootstrapped NMOS switch |
 | sh_sampler | bottom-plate sampling network and flip switches |
 | sh_clkgen | two-phase non-overlap clock generator with an early phi1e |
@@ -69,15 +69,16 @@ The loop and noise benches read the bias net vbn inside the core by its name, so
 
 layout/sh_core.tcl draws the core with the kit's Magic device generators, and `make layout` writes build/layout/sh_core.gds, which is not committed. The picture comes from `make picture`, which draws that GDS with KLayout's Python module. The core is 44,494 µm² by signoff's figure in the CI run of 13773fc, most of it wiring.
 
-The devices stand in seven rows of units, NMOS below and PMOS above, with the capacitors in a band at the top. Each row has a tap strip below it, and each PMOS row lies in one n-well. Source, drain and gate columns rise on Metal2 to one Metal3 track per net in the channel above the row, and Metal4 spines at both sides join a net's tracks across channels. Everything is placed about one vertical axis: the p-side branch and its booster on the left, the n-side on the right, each unit on the right mirrored.
+The devices stand in eight rows of units, NMOS below and PMOS above, with the capacitors in a band at the top. Each row has a tap strip below it, and each PMOS row lies in one n-well. Source, drain and gate columns rise on Metal2 to one Metal3 track per net in the channel above the row, and Metal4 spines at both sides join a net's tracks across channels. Everything is placed about one vertical axis: the p-side branch and its booster on the left, the n-side on the right, each unit on the right mirrored.
 
 | part | how it is drawn |
 |---|---|
 | input pair | four units of two fingers in the order A B B A, with a dummy at each end |
 | ratioed mirrors | each row of one gate net interleaves its devices' two-finger units evenly over both halves, with a dummy at each end |
-| reference mirrors | the 16 um lower devices and their upper devices in two rows of their own, interleaved the same way |
+| reference mirrors | the 16 um lower devices, with the sink replica's long diode, and their upper devices in two rows of their own, interleaved the same way |
+| sink replica | its four unit fingers and its own sink unit in the row of the folding sinks, at the axis, and its wide upper device in a row of its own |
 | output branches and boosters | wholly on their own side, mirrored unit for unit about the axis |
-| CMFB capacitors | the sense and refresh pairs are equal units placed symmetrically about the 0.6 pF output capacitor |
+| CMFB capacitors | the sense and refresh pairs are equal units placed symmetrically about the 0.94 pF output capacitor |
 | channels | the common-mode nets first, then vss, the bias nets, vdd, the enable nets, the branch signals in p and n pairs, and the clocks, so that the supplies shield the bias and both branches see the same wiring |
 | ports | labelled on their Metal3 tracks in the top cell; vbn is labelled too, since the hold network reads it |
 
@@ -168,7 +169,7 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OP
 
 ### Merging a drawn block's fingers
 
-`signoff extract` writes every finger of a drawn block as a device of its own, so the core's 74 devices would reach every whole-circuit transient as 308 fingers. `tclsh scripts/merge_fingers.tcl build/extracted/sh_core.spice OUT` writes OUT with each set of parallel fingers as one device, shorted dummies dropped and parallel capacitors summed into one. It prints the devices, capacitors and total capacitance before and after, and it fails on a missing file or a line it cannot read. You then give OUT to signoff as the block's `extracted = "OUT"`.
+`signoff extract` writes every finger of a drawn block as a device of its own, so the core's 76 devices would reach every whole-circuit transient as 385 fingers. `tclsh scripts/merge_fingers.tcl build/extracted/sh_core.spice OUT` writes OUT with each set of parallel fingers as one device, shorted dummies dropped and parallel capacitors summed into one. It prints the devices, capacitors and total capacitance before and after, and it fails on a missing file or a line it cannot read. You then give OUT to signoff as the block's `extracted = "OUT"`.
 
 A merged device keeps its fingers' w and ng and counts them in m, because the kit gives a device of ng fingers the outer fringe capacitance of one finger only. With `-ng` the script writes w and ng summed, as the schematic does, and the device then keeps one finger's outer fringe.
 
