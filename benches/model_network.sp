@@ -3,6 +3,13 @@
 .include hold.inc
 .param slew_volts=0.8 full_volts=0.4 step_at=20n slew_stop=1.1u full_stop=1.1u
 
+* Solve with KLU
+* With the default sparse solver the transients stopped with timestep too small, most often
+* at their first timepoint and naming vref, in 5 of 12 runs at temperatures a few hundredths
+* of a degree apart. KLU ran all 36 such runs, and its steps agree with the default solver's
+* within 4 uV. The deck has no .noise, which KLU breaks.
+.option klu
+
 .csparam supply_half={vdd/2}
 .csparam reference_level={reference_volts}
 .csparam step_at={step_at}
