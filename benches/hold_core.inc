@@ -6,7 +6,7 @@
 .include ../spice/sh_core.spice
 .include reference.inc
 .param edge=0 incm=0.6 vinj=0 iinj=0 vcm=0 icm=0
-.param cm_henry={dc_henry}
+.param cm_henry={dc_henry} input_henry={dc_henry}
 
 .nodeset v(inp)={vdd*0.75-incm} v(inn)={vdd*0.75-incm} v(ap)={vdd/2+edge} v(an)={vdd/2-edge}
 
@@ -32,8 +32,8 @@ vshiftp shiftp 0 {incm+edge-vdd/4}
 vshiftn shiftn 0 {incm-edge-vdd/4}
 binn dcinn 0 v=v(bp)-v(shiftp)
 binp dcinp 0 v=v(bn)-v(shiftn)
-linn inn dcinn {dc_henry}
-linp inp dcinp {dc_henry}
+linn inn dcinn {input_henry}
+linp inp dcinp {input_henry}
 * Hold vcmfb at the CMFB's equilibrium
 * The path sits on the sense side of the cut, and vinjc carries its DC value on to vcmgate.
 bcm dccm 0 v=v(xcore.vbn)+(v(ap)+v(an))/2-v(vocm)

@@ -1,14 +1,7 @@
 * Model bench: the hold network at the 2 MS/s bias, its open-loop gain and two steps
 .param fs=2meg
 .include hold.inc
-.param slew_volts=0.8 full_volts=0.4 step_at=20n slew_stop=1.1u full_stop=1.1u
-
-* Solve with KLU
-* With the default sparse solver the transients stopped with timestep too small, most often
-* at their first timepoint and naming vref, in 5 of 12 runs at temperatures a few hundredths
-* of a degree apart. KLU ran all 36 such runs, and its steps agree with the default solver's
-* within 4 uV. The deck has no .noise, which KLU breaks.
-.option klu
+.param slew_volts=0.8 full_volts=0.4 step_at=20n slew_stop=1.1u full_stop=1.1u network_step=0.1n
 
 .csparam supply_half={vdd/2}
 .csparam reference_level={reference_volts}
@@ -17,6 +10,7 @@
 .csparam full_volts={full_volts}
 .csparam slew_stop={slew_stop}
 .csparam full_stop={full_stop}
+.csparam network_step={network_step}
 
 .control
 * Turn off the transient operating point
@@ -66,16 +60,22 @@ let frequency = real(frequency)
 wrdata open_loop.txt gain_db gain_deg
 
 * large step for the slew rate, from one end of the swing to the other
-* ngspice stops in the first time step with 1e15 H on the common-mode path, so the transients
-* take 1e3 H there. Its current then changes by under 1 pA over a run, and the input paths keep
-* their 1e15 H, which leave the held charge alone.
+* Lower the DC-path inductors for the transients
+* With 1e15 H on every path ngspice stopped at the first timepoint in 5 of 12 runs at
+* temperatures a few hundredths of a degree apart, likely because a current solved to about
+* 1 pA is a large flux there. With 1e3 H on the common-mode and reference paths and 1e6 H on
+* the input paths it stopped in 1 of 48 such runs, and the model bench then runs the deck once
+* more with another print step. Over a run 1e6 H moves the held input charge by under 1 uV,
+* and the steps agree with those of the 1e15 H runs within 0.5 uV.
 alterparam iinj=0
 alterparam cm_henry=1e3
+alterparam reference_henry=1e3
+alterparam input_henry=1e6
 alterparam edge=-0.2
 alterparam step_volts=$&slew_volts
 alterparam step_time=$&step_at
 reset
-tran 0.1n $&slew_stop 0 0.5n
+tran $&network_step $&slew_stop 0 0.5n
 let output = v(ap) - v(an)
 wrdata slew_step.txt output
 
@@ -83,7 +83,7 @@ wrdata slew_step.txt output
 alterparam edge=0
 alterparam step_volts=$&full_volts
 reset
-tran 0.1n $&full_stop 0 0.5n
+tran $&network_step $&full_stop 0 0.5n
 let output = v(ap) - v(an)
 wrdata full_step.txt output
 echo "network run done"

@@ -1,7 +1,7 @@
 * Reference with its clocks held still, for the small-signal and model benches
 .include ../spice/sh_scref.spice
 .param cunit={25.8*25.8*cap_carea + 4*25.8*40e-18}
-.param reference_volts=0.4 dc_henry=1e15
+.param reference_volts=0.4 dc_henry=1e15 reference_henry={dc_henry}
 
 * Tie every node to ground through 1 Tohm
 * With the reference's clocks held still, several start-up nodes sit between two off
@@ -21,8 +21,8 @@ vocm vocm 0 {vdd/2}
 xref vdd 0 en 0 vdd vref iref sh_scref
 rcref xref.x 0 {1/(fs*2*cunit)}
 rshare xref.gate xref.filter {1/(fs*2*cunit)}
-lsense xref.x xref.held {dc_henry}
-ltimer xref.timer vdd {dc_henry}
+lsense xref.x xref.held {reference_henry}
+ltimer xref.timer vdd {reference_henry}
 
 * Start Newton from the live reference
 * Only its ports and main nodes are named, at values that follow from its function (x at vref,

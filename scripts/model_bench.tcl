@@ -8,6 +8,11 @@ source [file join $root scripts spectrum.tcl]
 # Name the decks, in the order they run
 set decks {model_clock model_ota model_network}
 
+# Name the lines of a second attempt at a deck that stops with timestep too small
+# The network deck's transients stop in about 1 of 50 runs at their first timepoint, and
+# another print step moves that point. No other stop is run again.
+set second_attempts {model_network {".param network_step=0.07n"}}
+
 # Name the model's run settings
 # The tick of 0.25 ns puts the hold's start and end within 0.125 ns of the transistor's, a
 # change of 0.7% in the end-of-hold error at the loop's time constant of about 19 ns.
@@ -50,6 +55,14 @@ proc netlist_cells {path} {
     return $cells
 }
 
+# Read a file whole
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Write a deck's body with its includes resolved
 # A schematic of a configured cell is dropped, since the netlist brings that cell. Bench files are
 # copied in place, and other files are named by their full path.
@@ -79,23 +92,34 @@ proc flatten {path cells} {
 }
 
 # Run one deck and return the figures that it prints
-proc run_deck {name cells} {
+# A deck that stops with timestep too small runs once more with the lines given, which follow
+# its body so that they override it. The first attempt's deck and log are kept beside.
+proc run_deck {name cells {second {}}} {
     set source [file join $::root benches $name.sp]
     set deck [file join $::env(SIGNOFF_DIR) $name.sp]
     set log [file join $::env(SIGNOFF_DIR) $name.log]
     set body [flatten $source $cells]
+    set lines [list "* $name at corner $::env(SIGNOFF_CORNER)" ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" {*}[lrange $body 1 end]]
     set handle [open $deck w]
-    puts $handle "* $name at corner $::env(SIGNOFF_CORNER)"
-    puts $handle ".include $::env(SIGNOFF_HEADER)"
-    puts $handle ".include $::env(SIGNOFF_NETLIST)"
-    puts $handle [join [lrange $body 1 end] \n]
+    puts $handle [join $lines \n]
     close $handle
 
     say "running $name.sp in ngspice"
     set status [catch {exec ngspice -b $deck >& $log} message]
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
+    set text [slurp $log]
+
+    # Run a deck that stopped on its time step once more
+    if {!$status && [llength $second] && [regexp {Timestep too small} $text]} {
+        file rename -force $deck [file join $::env(SIGNOFF_DIR) $name.first.sp]
+        file rename -force $log [file join $::env(SIGNOFF_DIR) $name.first.log]
+        say "$name.sp stopped with timestep too small, running it once more with [join $second {, }]"
+        set handle [open $deck w]
+        puts $handle [join [concat $lines $second] \n]
+        close $handle
+        set status [catch {exec ngspice -b $deck >& $log} message]
+        set text [slurp $log]
+    }
 
     # Fail on a crash, an error line or a run that stopped early
     if {$status} {error "ngspice failed on $name.sp ($message), see $log"}
@@ -172,7 +196,8 @@ proc main {} {
 
     # Run the transistor benches
     foreach deck $::decks {
-        dict set printed $deck [run_deck $deck $cells]
+        set second [expr {[dict exists $::second_attempts $deck] ? [dict get $::second_attempts $deck] : {}}]
+        dict set printed $deck [run_deck $deck $cells $second]
     }
     set ota [dict get $printed model_ota]
     set network_run [dict get $printed model_network]

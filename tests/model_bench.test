@@ -44,6 +44,12 @@ case "$FAKE_CASE" in
     unfinished) printf 'gm1 = 1.2e-04\n' ;;
     garbled) printf 'gm1 = 1.2e-04x\nrun done\n' ;;
     crash) printf 'Segmentation fault\n'; exit 1 ;;
+    stalls_once)
+        if grep -q 'attempt two' "$2"; then
+            printf 'gm1 = 1.3e-04\nrun done\n'
+        else
+            printf 'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "vref"\nrun done\n'
+        fi ;;
 esac
 }]
 file attributes $fake -permissions 0755
@@ -117,6 +123,28 @@ test deck-1.7 {crash} -body {
 test deck-1.8 {figure that a deck did not print} -body {
     fails figure {gm1 1.2e-04} gm2 model_ota
 } -result {error: model_ota.sp printed no gm2}
+
+# Run a deck that stops on its time step once more, with the given lines after its body
+test deck-2.1 {second attempt after a stop on the time step} -body {
+    set env(FAKE_CASE) stalls_once
+    file delete [file join $run model_ota.first.log]
+    set figures [run_deck model_ota {sh_core} {"* attempt two"}]
+    list $figures [file isfile [file join $run model_ota.first.log]] \
+        [lindex [split [string trim [slurp [file join $run model_ota.sp]]] \n] end]
+} -result {{gm1 1.3e-04} 1 {* attempt two}}
+test deck-2.2 {second attempt that stops too} -body {
+    set env(FAKE_CASE) aborted
+    fails run_deck model_ota {sh_core} {"* attempt two"}
+} -match glob -result {error: ngspice reports "doAnalyses: TRAN:  Timestep too small*" on model_ota.sp*}
+test deck-2.3 {no second attempt after another error} -body {
+    set env(FAKE_CASE) error
+    file delete [file join $run model_ota.first.log]
+    list [fails run_deck model_ota {sh_core} {"* attempt two"}] [file isfile [file join $run model_ota.first.log]]
+} -match glob -result {{error: ngspice reports "Error: no such vector v(x)" on model_ota.sp*} 0}
+test deck-2.4 {no second attempt without its lines} -body {
+    set env(FAKE_CASE) stalls_once
+    fails run_deck model_ota {sh_core}
+} -match glob -result {error: ngspice reports "doAnalyses: TRAN:  Timestep too small*" on model_ota.sp*}
 
 # Run the whole bench, which must exit non-zero when a simulation fails
 # Tcl adds a line of its own to the output of a command that exits non-zero.
