@@ -1,7 +1,8 @@
 * Model bench: the hold network at the 2 MS/s bias, its open-loop gain and two steps
 .param fs=2meg
 .include hold.inc
-.param slew_volts=0.8 full_volts=0.4 step_at=20n slew_stop=1.1u full_stop=1.1u network_step=0.1n
+.param slew_volts=0.8 full_volts=0.4 step_at=20n slew_stop=1.1u full_stop=1.1u
+.param transient_cm_henry=1e3 transient_reference_henry=1e3 transient_input_henry=1e6
 
 .csparam supply_half={vdd/2}
 .csparam reference_level={reference_volts}
@@ -10,7 +11,9 @@
 .csparam full_volts={full_volts}
 .csparam slew_stop={slew_stop}
 .csparam full_stop={full_stop}
-.csparam network_step={network_step}
+.csparam transient_cm_henry={transient_cm_henry}
+.csparam transient_reference_henry={transient_reference_henry}
+.csparam transient_input_henry={transient_input_henry}
 
 .control
 * Turn off the transient operating point
@@ -64,18 +67,19 @@ wrdata open_loop.txt gain_db gain_deg
 * With 1e15 H on every path ngspice stopped at the first timepoint in 5 of 12 runs at
 * temperatures a few hundredths of a degree apart, likely because a current solved to about
 * 1 pA is a large flux there. With 1e3 H on the common-mode and reference paths and 1e6 H on
-* the input paths it stopped in 1 of 48 such runs, and the model bench then runs the deck once
-* more with another print step. Over a run 1e6 H moves the held input charge by under 1 uV,
-* and the steps agree with those of the 1e15 H runs within 0.5 uV.
+* the input paths it stopped in 1 of 48 such runs, and with 1e4 H and 1e7 H in another 1 of
+* 48, so the model bench runs the deck once more with those when it stops. Over a run 1e7 H
+* moves the held input charge by under 1 uV, and the steps agree with those of the 1e15 H
+* runs within 0.5 uV.
 alterparam iinj=0
-alterparam cm_henry=1e3
-alterparam reference_henry=1e3
-alterparam input_henry=1e6
+alterparam cm_henry=$&transient_cm_henry
+alterparam reference_henry=$&transient_reference_henry
+alterparam input_henry=$&transient_input_henry
 alterparam edge=-0.2
 alterparam step_volts=$&slew_volts
 alterparam step_time=$&step_at
 reset
-tran $&network_step $&slew_stop 0 0.5n
+tran 0.1n $&slew_stop 0 0.5n
 let output = v(ap) - v(an)
 wrdata slew_step.txt output
 
@@ -83,7 +87,7 @@ wrdata slew_step.txt output
 alterparam edge=0
 alterparam step_volts=$&full_volts
 reset
-tran $&network_step $&full_stop 0 0.5n
+tran 0.1n $&full_stop 0 0.5n
 let output = v(ap) - v(an)
 wrdata full_step.txt output
 echo "network run done"

@@ -9,9 +9,9 @@ source [file join $root scripts spectrum.tcl]
 set decks {model_clock model_ota model_network}
 
 # Name the lines of a second attempt at a deck that stops with timestep too small
-# The network deck's transients stop in about 1 of 50 runs at their first timepoint, and
-# another print step moves that point. No other stop is run again.
-set second_attempts {model_network {".param network_step=0.07n"}}
+# The network deck's transients stop in about 1 of 50 runs at their first timepoint, and other
+# DC-path inductors move that point. No other stop is run again.
+set second_attempts {model_network {".param transient_cm_henry=1e4 transient_input_henry=1e7"}}
 
 # Name the model's run settings
 # The tick of 0.25 ns puts the hold's start and end within 0.125 ns of the transistor's, a
