@@ -83,12 +83,14 @@ Hold noise over the limit at the 200 kS/s bias
      boosters' share fell to 58 uV, and the estimate to 199.8 uV.
 
    That met the row without margin, and the loaded network left the 2 MS/s
-   bias at 204 uV. The output capacitor went from 0.6 to 1 pF and every OTA
-   current, boosters included, rose by a third, so that settling and the
-   model's stressed point stay where they were. The estimate is now 183 and
-   177 uV at ff_hot on the schematic at the two biases, and 178 and 174 uV
-   on the extracted core. The core draws 29.25 Iref, and the power at
-   1 MS/s and tt is 32 uW on the schematic.
+   bias at 204 uV. Every OTA current, boosters included, rose by a third,
+   and the output capacitor with it, so that settling stays where it was.
+   At 1 pF the model's stressed point, the transistor error at half a hold,
+   reached 9.6 mV at ss_hot on the extracted core against the project's
+   bound of 10 mV, so the capacitor is 0.94 pF, where it reads 7.4 mV. The
+   estimate at ff_hot is now 186 and 180 uV on the schematic at the two
+   biases, and 181 and 176 uV on the extracted core. The core draws
+   29.25 Iref, and the power at 1 MS/s and tt is 32 uW.
 
 Reference and start-up
 ----------------------
@@ -642,6 +644,28 @@ Two schematic-view runs stopped on vref at ss_cold
    that is signed off. No fix was tried, since the schematic core is no
    longer simulated in sign-off, and the two cells stand on the pending
    list.
+   Once the bias and the OTA were rebuilt for the hold noise at 200 kS/s,
+   the schematic view stopped the same way in the bias bench at ss_hot and
+   in settle_200k at ss_cold and ss_hot, while the bias bench at ss_cold
+   ran to the end.
+
+The network transients stopped at their first timepoint
+   Once the bias and the OTA were rebuilt for the hold noise at 200 kS/s,
+   the planted fault's network deck stopped at ff_hot in the clean-clone CI
+   run of a444a89, with timestep too small at the first timepoint on vref,
+   so the fault did not count as caught, and the schematic view's deck
+   stopped at tt. Rerun at six temperatures a few hundredths of a degree
+   apart, the deck stopped in 5 of 12 runs at those two points, and the
+   former circuit's deck in 1 of 12, so the deck had been fragile before.
+   KLU ran all 36 such transients but failed every operating point at
+   ss_cold. With the transients' DC paths at 1e3 H on the common-mode and
+   reference paths and 1e6 H on the inputs in place of 1e15 H, the deck
+   stopped in 1 of 48 runs over eight decks. A second attempt with another
+   print step stopped in the schematic view at tt as the first had, while
+   1e4 H and 1e7 H stopped in 1 of 48 runs, never in the same run as the
+   first values, and ran that case. The bench now runs the deck once more
+   with those values when it stops on its time step. The steps agree with
+   those of the 1e15 H runs within 0.5 uV.
 
 The first planted fault voided the network run
    The first fault for the model's own row gave the OTA tail 10 fingers in

@@ -67,7 +67,7 @@ The loop and noise benches read the bias net vbn inside the core by its name, so
 
 ![Layout of sh_core](doc/sh_core_layout.png)
 
-layout/sh_core.tcl draws the core with the kit's Magic device generators, and `make layout` writes build/layout/sh_core.gds, which is not committed. The picture comes from `make picture`, which draws that GDS with KLayout's Python module. The core is 44,494 µm² by signoff's figure in the CI run of 13773fc, most of it wiring.
+layout/sh_core.tcl draws the core with the kit's Magic device generators, and `make layout` writes build/layout/sh_core.gds, which is not committed. The picture comes from `make picture`, which draws that GDS with KLayout's Python module. The core is 60,769 µm² by signoff's figure in the CI run of 9281973, most of it wiring.
 
 The devices stand in eight rows of units, NMOS below and PMOS above, with the capacitors in a band at the top. Each row has a tap strip below it, and each PMOS row lies in one n-well. Source, drain and gate columns rise on Metal2 to one Metal3 track per net in the channel above the row, and Metal4 spines at both sides join a net's tracks across channels. Everything is placed about one vertical axis: the p-side branch and its booster on the left, the n-side on the right, each unit on the right mirrored.
 
@@ -90,52 +90,53 @@ The devices stand in eight rows of units, NMOS below and PMOS above, with the ca
 
 ## Results over the corners
 
-The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci/run` made on a fresh clone of commit 13773fc. sh_core is simulated from its extracted layout, and the reference, sampler, clock generator and common-mode generator from their schematics with estimated wire loads, which is why signoff prints "met on the schematic" for each row. The noise figure is the specification's estimate from .noise. signoff/pending lists every row that is not met yet.
+The figures below come from the `signoff run signoff/sample_hold.toml` that `.ci/run` made on a fresh clone of commit 9281973. sh_core is simulated from its extracted layout, and the reference, sampler, clock generator and common-mode generator from their schematics with estimated wire loads, which is why signoff prints "met on the schematic" for each row. The noise figures are the specification's estimate from .noise, with the hold network loaded as sh_top loads it. signoff/pending lists every row that is not met yet.
 
 | figure | tt | worst of the four corners | limit |
 |---|---|---|---|
-| largest held-sample residual at 2 MS/s | 0.0045 LSB | 0.095 LSB at ss_cold | at most 1 LSB |
-| end-of-hold error after a full-scale step, 2 MS/s | 0.0070 mV | 0.045 mV at ss_hot | at most 0.5 mV |
-| OTA DC gain in hold, 200 kS/s and 2 MS/s bias | 70.6 and 69.5 dB | 58.5 dB at ff_hot and 63.8 dB at ss_hot | at least 55 dB |
-| loop phase margin in hold, 200 kS/s and 2 MS/s bias | 86.5° and 86.8° | 83.0° and 86.1° at ff_hot | at least 60° |
-| input-referred hold noise at 85 °C, an estimate | 176 µV rms | 186 µV rms at ff_hot | at most 200 µV rms |
-| supply power at 1 MS/s | 25.6 µW | bound at tt only | at most 70 µW (stretch 40 µW) |
+| largest held-sample residual at 2 MS/s | 0.0049 LSB | 0.091 LSB at ss_cold | at most 1 LSB |
+| end-of-hold error after a full-scale step, 2 MS/s | 0.0058 mV | 0.037 mV at ss_hot | at most 0.5 mV |
+| OTA DC gain in hold, 200 kS/s and 2 MS/s bias | 72.5 and 68.6 dB | 68.3 and 64.2 dB at ss_hot | at least 55 dB |
+| loop phase margin in hold, 200 kS/s and 2 MS/s bias | 87.4° and 86.9° | 86.7° and 86.4° at ff_hot | at least 60° |
+| input-referred hold noise at 85 °C, 2 MS/s bias, an estimate | 173 µV rms | 181 µV rms at ff_hot | at most 200 µV rms |
+| input-referred hold noise at 85 °C, 200 kS/s bias, an estimate | 167 µV rms | 176 µV rms at ff_hot | at most 200 µV rms |
+| supply power at 1 MS/s | 32.2 µW | bound at tt only | at most 70 µW (stretch 40 µW) |
 | OTA supply current, 2 MS/s over 200 kS/s | 9.90 | 9.83 at ss_hot | 9 to 11 |
-| bias overshoot after enable, 200 kS/s and 2 MS/s | 1.0% and 0.66% | 8.4% and 3.7% at ff_hot | at most 10% |
-| model against transistors, end-of-hold error at 2 MS/s | 0.010 | 0.057 at ss_hot | at most 1 |
-| model SNDR at 2 MS/s with 0.5 ps rms jitter | 64.9 dB | 63.8 dB at ff_hot | at least 60 dB (stretch) |
+| bias overshoot after enable, 200 kS/s and 2 MS/s | 1.0% and 0.69% | 8.4% and 3.7% at ff_hot | at most 10% |
+| model against transistors, end-of-hold error at 2 MS/s | 0.007 | 0.049 at ss_hot | at most 1 |
+| model SNDR at 2 MS/s with 0.5 ps rms jitter | 65.5 dB | 64.4 dB at ff_hot | at least 60 dB (stretch) |
 
-signoff/core.toml signs the drawn core off on its own: DRC and LVS are clean, the extraction holds 1,849 fF of wiring capacitance, and the hold-loop phase margin at the 2 MS/s bias is 86.1° at its worst corner, ff_hot. Its planted layout fault fails LVS. The sample-and-hold's three planted faults are caught: phi2 stuck low and an input switch without its bootstrap fail function_tt, and a reference output copy of half its width fails the model's own end-of-hold error row at every corner.
+signoff/core.toml signs the drawn core off on its own: DRC and LVS are clean, the extraction holds 2,281 fF of wiring capacitance, and the hold-loop phase margin at the 2 MS/s bias is 86.4° at its worst corner, ff_hot. Its planted layout fault fails LVS. The sample-and-hold's three planted faults are caught: phi2 stuck low and an input switch without its bootstrap fail function_tt, and a reference output copy of half its width fails the model's own end-of-hold error row at every corner, with 0.62 to 3.5 mV against 0.5 mV.
 
 ### Margin at the worst corners
 
-A binding row should sit at its worst corner at least three standard deviations of the five tt mismatch samples inside its limit, because the worst corners are also run under mismatch at review. The figures and sigmas come from the CI run of 13773fc, whose circuits are those of 3de0c39.
+A binding row should sit at its worst corner at least three standard deviations of the five tt mismatch samples inside its limit, because the worst corners are also run under mismatch at review. The figures and sigmas come from the CI run of 9281973.
 
 | row | limit | worst corner | figure there | sigma of the tt samples | margin |
 |---|---|---|---|---|---|
-| ota_current_ratio | at least 9 | ss_hot | 9.83 | 0.12 | 7.1 sigma |
-| startup_200k | at most 5% | ff_hot | 0.025% | 0.0048% | over 1,000 sigma |
-| startup_2m | at most 5% | ff_hot | 0.17% | 0.037% | 132 sigma |
-| ref_loop_200k | at most 10% | ff_hot | 8.4% | 2.70% | 0.60 sigma, short |
-| ref_loop_2m | at most 10% | ff_hot | 3.7% | 1.50% | 4.2 sigma |
+| ota_current_ratio | at least 9 | ss_hot | 9.83 | 0.11 | 7.5 sigma |
+| startup_200k | at most 5% | ff_hot | 0.026% | 0.0050% | over 1,000 sigma |
+| startup_2m | at most 5% | ff_hot | 0.18% | 0.037% | 130 sigma |
+| ref_loop_200k | at most 10% | ff_hot | 8.4% | 2.69% | 0.59 sigma, short |
+| ref_loop_2m | at most 10% | ff_hot | 3.7% | 1.52% | 4.1 sigma |
 | ref_step_200k | at most 10% of the step | ss_cold | 5.3% | 0.27% | 17 sigma |
-| ref_step_2m | at most 10% of the step | ff_hot | 2.9% | 0.24% | 29 sigma |
-| bias_ripple_200k | at most 1% | ss_cold | 0.26% | 0.019% | 38 sigma |
-| bias_ripple_2m | at most 1% | ss_cold | 0.13% | 0.018% | 48 sigma |
-| bias_early_2m (the project's own goal) | within 0.5% | ff_hot | +0.60% | 0.51% | outside, short |
-| settle_2m | at most 0.5 mV | ss_hot | 0.045 mV | 0.0029 mV | about 160 sigma |
+| ref_step_2m | at most 10% of the step | ff_hot | 2.9% | 0.25% | 28 sigma |
+| bias_ripple_200k | at most 1% | ss_cold | 0.34% | 0.0089% | 74 sigma |
+| bias_ripple_2m | at most 1% | ss_cold | 0.19% | 0.010% | 80 sigma |
+| bias_early_2m (the project's own goal) | within 0.5% | ff_hot | +0.61% | 0.52% | outside, short |
+| settle_2m | at most 0.5 mV | ss_hot | 0.037 mV | 0.0018 mV | about 250 sigma |
 
-The rows without mismatch samples (function, settle_200k, settle_1m, the loop rows, noise and the model rows) have no tt-sample sigma in this run, so their margin in sigmas is not known. The closest of them to its limit is the noise estimate, 186 of 200 µV at ff_hot. The model's stressed agreement is next, at 0.77 of its limit of 1 at ss_cold.
+The rows without mismatch samples (function, settle_200k, settle_1m, the loop rows, both noise rows and the model rows) have no tt-sample sigma in this run, so their margin in sigmas is not known. The closest of them to its limit is the noise estimate at the 2 MS/s bias, 181 of 200 µV at ff_hot, and 186 µV on the schematic. The model's stressed agreement is next, at 0.73 of its limit of 1 at ss_cold, and its stressed point reads 7.4 mV at ss_hot against the project's bound of 10 mV.
 
-The start-up overshoot at ff_hot and 200 kS/s comes from the start-up itself, near period 7, before the hand-over, and its target lies about 3% above the final current there. Over the tt samples the overshoot at 200 kS/s spreads from 0% to 5.7%, because mismatch moves the final current while the start-up's target stays. The same spread moves periods 30 to 40 at 2 MS/s by ±0.63%, against a main loop that closes with a time constant of about ten periods at 2 MS/s. Both stand on the pending list, and doc/failures.rst gives the attempts.
+The start-up overshoot at ff_hot and 200 kS/s comes from the start-up itself, near period 7, before the hand-over, and its target lies about 3% above the final current there. Over the tt samples the overshoot at 200 kS/s spreads from 0% to 5.7%, because mismatch moves the final current while the start-up's target stays. The same spread moves periods 30 to 40 at 2 MS/s by +0.63% and −0.62%, against a main loop that closes with a time constant of about ten periods at 2 MS/s. Both stand on the pending list, and doc/failures.rst gives the attempts.
 
 ### Over mismatch
 
-The datasheet gives the five tt mismatch samples of the same run. Every locked mismatch row is met in every sample, and the project's own row on periods 30 to 40 at 2 MS/s is missed in samples 4 and 5. Offset is not bound and spreads from −1.07 to 3.90 mV over the samples.
+The datasheet gives the five tt mismatch samples of the same run. Every locked mismatch row is met in every sample, and the project's own row on periods 30 to 40 at 2 MS/s is missed in samples 4 and 5. Offset is not bound and spreads from −6.64 to 2.90 mV over the samples.
 
 ### Crossed corners
 
-`make crossings` runs each block's shortest bench once at seven corners beyond the locked four: slow and cold at 1.32 V, fast and hot at 1.08 V, fast and cold at both supplies, slow transistors with fast passives (cold and hot), and fast transistors with slow passives. doc/crossings.rst holds the last table, which names the commit of each run. 49 of its 56 cases pass. The reference, loop, noise and settling runs ran on the final netlists before they were committed, so the table marks them 1152e71+changes. The seven failures are the bootstrapped switch's gate oxide, which exceeds vdd by up to 5% for about 0.2 ns at the on edge (at the locked corners too). This case stands on the pending list. The reference and the bias changed after that table was made, and make crossings was not run again, so its reference, loop, noise and settling rows describe the earlier netlists.
+`make crossings` runs each block's shortest bench once at seven corners beyond the locked four: slow and cold at 1.32 V, fast and hot at 1.08 V, fast and cold at both supplies, slow transistors with fast passives (cold and hot), and fast transistors with slow passives. doc/crossings.rst holds the last table, which names the commit of each run. 56 of its 63 cases pass, and every case ran at commit 7d6eba8, whose circuits are those of the present design. The seven failures are the bootstrapped switch's gate oxide, which exceeds vdd by up to 5.2% for about 0.2 ns at the on edge (at the locked corners too). This case stands on the pending list.
 
 ## The model
 
@@ -154,7 +155,7 @@ You need ngspice, Magic, Verilator, Icarus Verilog, Tcl 8.6, the IHP SG13G2 kit 
 | command | what it does |
 |---|---|
 | `make` | draws and extracts sh_core, then runs the function bench at the typical corner, says so, and prints its figures when it ends (about 4 minutes) |
-| `make test` | builds and runs the model's bench and the project's own tests, draws and extracts sh_core, then runs `signoff run` on each configuration in signoff/ (19.5 minutes on eight cores and 6,649 CPU-seconds in the clean-clone run of 13773fc) |
+| `make test` | builds and runs the model's bench and the project's own tests, draws and extracts sh_core, then runs `signoff run` on each configuration in signoff/ (14.3 minutes on eight cores and 4,890 CPU-seconds in the clean-clone run of 9281973) |
 | `make model` | builds and runs the model's self-checking bench in Verilator and in Icarus Verilog (about 70 seconds) |
 | `make layout` | draws sh_core with Magic into build/layout/sh_core.gds (about 2 seconds) |
 | `make extraction` | draws and extracts sh_core and merges its fingers into build/extracted/sh_core_merged.spice (about 5 seconds) |
