@@ -77,10 +77,12 @@ Hold noise over the limit at the 200 kS/s bias
      85 mV. The fixed sinks then carried too much, the output common mode
      sat 23 mV low, and the bench voided the run.
    - The lift's current now returns through a sink unit of its own, a
-     diode at vbn, so no mirror needs headroom there. vfold sits near
-     UT ln 19 at both rates, 0.11 to 0.15 V at 85 C and 0.11 to 0.12 V at
-     ss_cold. The sinks read a gm/gds of 12 at ff_hot and 200 kS/s, the
-     boosters' share fell to 58 uV, and the estimate to 199.8 uV.
+     diode at vbn, so no mirror needs headroom there. With a lift diode of
+     1 um by 2 um the sinks read a gm/gds of 12 at ff_hot and 200 kS/s,
+     the boosters' share fell to 58 uV, and the estimate to 199.8 uV. The
+     diode is now 2 um by 16 um, which holds the upper device further into
+     saturation at ff_hot, and vfold sits near UT ln 19 at both rates,
+     0.11 to 0.15 V at 85 C and 0.11 to 0.12 V at ss_cold.
 
    That met the row without margin, and the loaded network left the 2 MS/s
    bias at 204 uV. Every OTA current, boosters included, rose by a third,

@@ -257,8 +257,8 @@ proc at_centre {row units} {
 }
 
 # Lay out the rows, bottom to top
-# A dummy closes each row of matched units at both ends. The odd finger of a 17-finger
-# or 9-finger device is a one-finger unit next to the axis.
+# A dummy closes each row of matched units at both ends. The odd finger of a 7-finger or
+# 5-finger device, and the one-finger sink unit of the bias, stand next to the axis.
 set rows {}
 lappend rows [list nmos [symmetric_row 1 {XMR2 1 XMR 2 XMR1 2 XMR3 1 XMF 2}]]
 lappend rows [list nmos [symmetric_row 2 {XMR2C 2 XMRC 4 XMR1C 4 XMR3C 2}]]

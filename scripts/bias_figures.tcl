@@ -30,7 +30,7 @@ set ripple_last 70
 
 # Name the scale's bound: the core draws 29.25 Iref (OTA 22, two boosters 3.5, bias branches 3.75)
 # The reference OTA's offset and the mirrors' mismatch move the scale too. The tt mismatch samples
-# read 0.97 to 1.09 at 200 kS/s, and 1.12 on an earlier reference, so the bound is 20% either way.
+# read 0.98 to 1.07 at 200 kS/s, and 1.12 on an earlier reference, so the bound is 20% either way.
 set core_ratio 29.25
 set scale_low 0.8
 set scale_high 1.2

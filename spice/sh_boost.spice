@@ -9,5 +9,5 @@ XM2 gate fold tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ matched to XM1
 XM3 mir mir vss vss sg13_lv_nmos w=1u l=1u $ long for gain, Vgs well below the 0.45 V output
 XM4 gate mir vss vss sg13_lv_nmos w=1u l=1u $ matched to XM3
 * compensation
-XCC gate vss cap_cmim w=5u l=5u $ 40 fF with the cascode gate puts the booster unity gain between the loop crossover and the folding pole
+XCC gate vss cap_cmim w=5u l=5u $ 40 fF with the cascode gate, the booster's dominant pole
 .ends sh_boost

@@ -3,7 +3,7 @@
 * tail
 XMT tail vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=40 $ 10 Iref, 40 fingers of the vbp unit, 0.25 V headroom at 1.08 V
 * input pair
-XMIP foldn inp tail vdd sg13_lv_pmos w=24u l=0.4u ng=4 $ gm/Id near 20 gives gm1 near 150 uS at 2 MS/s
+XMIP foldn inp tail vdd sg13_lv_pmos w=24u l=0.4u ng=4 $ gm/Id near 20 gives gm1 of 145 uS or more at 2 MS/s
 XMIN foldp inn tail vdd sg13_lv_pmos w=24u l=0.4u ng=4 $ matched to XMIP
 * folding sinks, half fixed and half under common-mode control
 XMSP foldp vbn vss vss sg13_lv_nmos w=22u l=1u ng=22 $ 5.5 Iref, 22 fingers of the vbn unit, long for output resistance

@@ -49,7 +49,7 @@ Every figure below was simulated under these conditions unless its row says othe
 
 The table gives the minimum, the typical (tt) and the maximum over the four corners for each view.
 
-- **Schematic:** every block from its schematic, sh_core without wire loads and the other blocks with estimated wire loads. Each bench ran once at each corner with `signoff sim --schematic`, as `make views` runs them. The transistor benches ran at commit 7d6eba8 and the model bench at 8eb9f3d, whose circuits are the same. With the schematic's parameters the model's end-of-hold error at 2 MS/s is 0.0004 / 0.0024 / 0.0159 mV, its agreement at most 0.035, and its agreement at half a hold 0.61 to 0.66.
+- **Schematic:** every block from its schematic, sh_core without wire loads and the other blocks with estimated wire loads. Each bench ran once at each corner with `signoff sim --schematic`, as `make views` runs them. The transistor benches ran at commit 7d6eba8, and the model bench at 9281973 and, at tt, at 8eb9f3d, where its network deck needed its second attempt. The circuits of the three commits are the same. With the schematic's parameters the model's end-of-hold error at 2 MS/s is 0.0004 / 0.0024 / 0.0159 mV, its agreement at most 0.035, and its agreement at half a hold 0.61 to 0.66.
 - **Extracted core:** sh_core from its extracted layout, Magic's extraction with parallel fingers merged, and the other blocks from their schematics. These are the figures of the `signoff run` that `.ci/run` made on a fresh clone of commit 9281973.
 - **Model:** the real-number model with every parameter taken at that corner from the extracted core's transistor decks, by the model bench in the same CI run.
 
