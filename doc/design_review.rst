@@ -431,3 +431,9 @@ before the work began.
      - Blocks noise_200k
      - Self-cascode sink replica, 0.94 pF output MIM, currents a third higher.
      - noise and noise_200k, loaded as in sh_top.
+   * - N2
+     - With en high while vdd ramps the reference stays off at ss_cold and
+       ss_hot. The bias trails a rise in clock rate.
+     - Use
+     - The en and clk rows of the pin tables say so.
+     - The README and the datasheet.

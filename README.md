@@ -39,7 +39,7 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| en | input | high runs; low stops every static current |
+| en | input | high runs; low stops every static current. Raise en only once vdd is within 1.08 to 1.32 V, because with en already high while vdd ramps the reference fails to start at the slow corners |
 | clk | input | 200 kHz to 2 MHz, 50% duty; high samples, low holds |
 | vref | input | 0.40 V reference for the current reference |
 | vinp, vinn | input | 0.8 Vpp differential, common mode 0.50 to 0.70 V |

@@ -25,8 +25,8 @@ While clk is high the input is sampled onto the two 1 pF capacitors, with their 
 | pin | direction | range | function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply for every block |
-| en | input | logic level | high runs the block; low stops every static current |
-| clk | input | 200 kHz to 2 MHz, 50% duty | high samples, low holds |
+| en | input | logic level | high runs the block; low stops every static current. Raise en only once vdd is within 1.08 to 1.32 V, because with en already high while vdd ramps the reference fails to start at the slow corners |
+| clk | input | 200 kHz to 2 MHz, 50% duty | high samples, low holds. The bias follows a fall in clock rate within a few periods but a rise only slowly, so samples taken soon after the rate rises are held with too little bias to settle |
 | vref | input | 0.40 V | reference voltage of the current reference, which sets Iref with the clock rate |
 | vinp, vinn | input | 0.8 Vpp differential, common mode 0.50 to 0.70 V | analog input |
 | voutp, voutn | output | 0.8 Vpp differential, common mode vdd/2 | held output into 1 pF per side |
